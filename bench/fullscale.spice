@@ -1,0 +1,24 @@
+* napvfc fullscale
+.lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=3.3 vdd_core=1.2
+.options method=gear reltol=1e-4
+
+.include harness.spice
+
+Vdd vdd 0 {vdd}
+Vcore vdd_core 0 {vdd_core}
+Vin vin 0 0.8
+Vrst rst_n 0 pulse(0 {vdd} 2u 10n 10n 1 2)
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(fout) v(rst_n) i(vdd)
+tran 10n 20u 0 20n
+wrdata fullscale.txt v(fout) v(rst_n) i(vdd)
+.endc
+
+.end

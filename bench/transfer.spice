@@ -1,0 +1,33 @@
+* napvfc transfer
+.lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=3.3 vdd_core=1.2
+.options method=gear reltol=1e-4
+
+.include harness.spice
+
+Vdd vdd 0 {vdd}
+Vcore vdd_core 0 {vdd_core}
+Vin vin 0 0.1
+Vrst rst_n 0 pulse(0 {vdd} 2u 10n 10n 1 2)
+
+* step the input from 0.1 to 0.8 V
+* each run lasts 4.5 nominal periods after release, enough for falling edge 4
+* with 30% of margin for a slow corner
+.control
+set wr_singlescale
+set wr_vecnames
+save v(fout) v(rst_n) v(vin)
+let index = 1
+foreach level 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8
+  alter vin dc = $level
+  let stop = 2u + 4.5 * 2.6u * 0.8 / $level
+  tran 10n $&stop 0 20n
+  wrdata transfer_$&index.txt v(fout) v(rst_n) v(vin)
+  let index = index + 1
+end
+.endc
+
+.end

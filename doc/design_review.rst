@@ -1,0 +1,73 @@
+Design review
+=============
+
+The plan was read against the specification before any design work, by readers with
+no part in it, for ordinary operation, for limits and mode changes, and for its
+budgets. Each finding below came with a failing case and was folded into the plan.
+The last column names the row, bench or fault of this project that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 32 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Offset at typical over 30 samples: an NMOS load costed with the PMOS mismatch
+       coefficient, with a 40 um² pair and a weak-inversion load, gives σ of 1.7 to
+       3.1 mV, so a sample outside ±6 mV is likely
+     - high
+     - PMOS pair in weak inversion at 60 um² or more each, NMOS load in strong
+       inversion at 100 um² or more each, :math:`g_{m,load}/g_{m,pair} \le 0.4`
+     - row vtoi_offset, 30 samples at 0.1 and 0.8 V; the error budget
+   * - A circuit fault in a drawn block is patched in the netlist while the GDS and its
+       extraction stay clean, so the row reads the clean figure
+     - high
+     - the layout script takes every size from the block's netlist, and such a fault
+       is rebuilt with make layout
+     - not built yet: layouts and the layout fault are on the pending list
+   * - The model takes C0 alone and a delay from an ideal ramp, and sits about 1%
+       above the transistors at every input
+     - high
+     - Ceff and the time added per reversal are fitted from vfc_cdc driving vfc_vwc
+       on the real vc net at three currents
+     - not built yet: row model_agreement is on the pending list; the bench
+       vwc_delay measures the loop delay on the real vc net
+   * - The delay budget was set at the slow corner, while the bend grows with
+       :math:`t_d f` and is largest at ff_hot (20 ns there bends the line by 0.41%)
+     - medium
+     - loop delay within 16 ns at ff_hot, 60 uA per comparator, delay recorded at
+       both temperature ends
+     - row linearity at ff_hot; bench vwc_delay at tt, 125 C and -40 C
+   * - A counter that reads its first synchroniser stage, or leaves reset with fin
+       high, miscounts near a gate boundary or after reset
+     - medium
+     - cycle-exact reference, directed fin edges near each boundary, detection armed
+       after two samples, first window never valid
+     - not built yet: the counter, its bench and the logic fault are on the pending
+       list
+   * - The CI time had no time-step basis: 0.1 V at ss_cold simulated at 1 ns steps
+       takes 91,000 points
+     - medium
+     - a maximum step of 20 ns in every converter bench, checked once against 2 ns,
+       and the CPU time of each bench recorded
+     - the step check in doc/failures.rst; CPU times in the README
+   * - A realised typical full scale of 379 kHz puts the slow-hot crossing at 304 kHz
+     - low
+     - the realised typical full scale is centred at 386 kHz, window 375 to 397 kHz
+     - row f_fullscale
+   * - fullscale measured the first period after release, which starts 10 to 20 mV
+       above vl
+     - low
+     - periods 2 to 4 after release are measured
+     - bench fullscale
+   * - psens stepped the supply to 2.7 V at ss_cold and 3.9 V at ff_hot
+     - low
+     - the supply steps between max(3.0, vdd − 0.3) and min(3.6, vdd + 0.3) V
+     - bench psens, row supply_sensitivity (stretch)
+   * - sg13_hv gates see 3.6 V while the process specification rates them at 3.3 V
+     - low
+     - none is possible within the supply range of the specification; the caveat is
+       stated and no lifetime is claimed
+     - README and datasheet

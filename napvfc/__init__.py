@@ -1,0 +1,1 @@
+"""napvfc design scripts"""

@@ -1,0 +1,175 @@
+"""Bench figures from wrdata files"""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from napvfc.errors import MeasurementError
+from napvfc.linearity import best_fit_line, end_ratio, linearity_error, residuals
+from napvfc.waveform import (average_current, duty_cycle, edges, edges_after, frequency,
+                             period_window, release_time, time_average)
+from napvfc.wrdata import read_wrdata
+
+FOUT = "v(fout)"
+RESET_N = "v(rst_n)"
+SUPPLY_CURRENT = "i(vdd)"
+SUPPLY = "v(vdd)"
+INPUT = "v(vin)"
+
+TRANSFER_POINTS = 8
+TRANSFER_FILE = re.compile(r"transfer_(\d+)\.txt")
+TRANSFER_TABLE = "transfer_table.txt"
+
+
+def progress(bench, message):
+    print(f"{bench}: {message}", file=sys.stderr)
+
+
+def read_run(bench, path, columns):
+    table = read_wrdata(path, columns)
+    progress(bench, f"{path.name}: {table['time'].size} points")
+    return table
+
+
+def falling_after_release(table):
+    """Falling edges of fout after rst_n is released, with the release time."""
+    release = release_time(table["time"], table[RESET_N])
+    falling = edges(table["time"], table[FOUT], "falling", name="fout")
+    return edges_after(falling, release), release
+
+
+def measure_fullscale(folder):
+    table = read_run("fullscale", folder / "fullscale.txt", [FOUT, RESET_N, SUPPLY_CURRENT])
+    time = table["time"]
+
+    # Measure over periods 2 to 4
+    falling, _ = falling_after_release(table)
+    start, stop = period_window(falling, 2, 4)
+    f = frequency(falling, 2, 4)
+    duty = duty_cycle(time, table[FOUT], start, stop, name="fout")
+    idd = average_current(time, table[SUPPLY_CURRENT], start, stop)
+
+    return [("f_khz", f / 1e3), ("duty_pct", duty * 100), ("idd_ua", idd * 1e6)]
+
+
+def measure_startup(folder):
+    table = read_run("startup", folder / "startup.txt", [FOUT, RESET_N])
+
+    # Take the end of the first full period
+    falling, release = falling_after_release(table)
+    _, stop = period_window(falling, 1, 1)
+
+    return [("first_period_us", (stop - release) * 1e6)]
+
+
+def transfer_files(folder):
+    """The transfer bench's files, in the order of their numbers."""
+    numbered = {}
+    for path in folder.glob("transfer_*.txt"):
+        match = TRANSFER_FILE.fullmatch(path.name)
+        if match:
+            numbered[int(match.group(1))] = path
+    expected = list(range(1, TRANSFER_POINTS + 1))
+    if sorted(numbered) != expected:
+        found = ", ".join(numbered[number].name for number in sorted(numbered)) or "none"
+        raise MeasurementError(
+            f"transfer_1.txt to transfer_{TRANSFER_POINTS}.txt expected in {folder}, found {found}")
+    return [numbered[number] for number in expected]
+
+
+def measure_transfer(folder):
+    paths = transfer_files(folder)
+
+    # Measure each input point on periods 2 and 3
+    inputs, frequencies = [], []
+    for path in paths:
+        table = read_run("transfer", path, [FOUT, RESET_N, INPUT])
+        falling, _ = falling_after_release(table)
+        inputs.append(time_average(table["time"], table[INPUT]))
+        frequencies.append(frequency(falling, 2, 3))
+    order = np.argsort(inputs)
+    vin = np.asarray(inputs)[order]
+    f = np.asarray(frequencies)[order]
+
+    # Name each point by its input in mV
+    millivolts = np.rint(vin * 1e3).astype(int)
+    if millivolts[0] < 0:
+        raise MeasurementError(f"input {vin[0]:.4g} V is negative")
+    if np.any(np.diff(millivolts) == 0):
+        raise MeasurementError(f"two transfer points round to one input ({millivolts.tolist()} mV)")
+
+    # Fit the line and keep a table for plots
+    slope, intercept = best_fit_line(vin, f)
+    deviation = residuals(vin, f, slope, intercept)
+    linearity = linearity_error(vin, f)
+    ratio = end_ratio(vin, f)
+    lines = ["vin_v f_khz residual_khz"]
+    lines += [f"{v:.6g} {hz / 1e3:.7g} {r / 1e3:.5g}" for v, hz, r in zip(vin, f, deviation)]
+    (folder / TRANSFER_TABLE).write_text("\n".join(lines) + "\n")
+
+    figures = [(f"f_khz_{mv}", hz / 1e3) for mv, hz in zip(millivolts, f)]
+    return figures + [("linearity_pct", linearity), ("f_ratio", ratio)]
+
+
+def measure_psens(folder):
+    supplies, frequencies = {}, {}
+    for side in ("lo", "hi"):
+        table = read_run("psens", folder / f"psens_{side}.txt", [FOUT, RESET_N, SUPPLY])
+        falling, _ = falling_after_release(table)
+        supplies[side] = time_average(table["time"], table[SUPPLY])
+        frequencies[side] = frequency(falling, 2, 4)
+
+    # Check the supplies are in order
+    step = supplies["hi"] - supplies["lo"]
+    if step <= 0:
+        raise MeasurementError(
+            f"supply of psens_hi.txt ({supplies['hi']:.4g} V) is not above "
+            f"that of psens_lo.txt ({supplies['lo']:.4g} V)")
+
+    f_lo, f_hi = frequencies["lo"], frequencies["hi"]
+    sensitivity = (f_hi - f_lo) / ((f_hi + f_lo) / 2) / step * 100
+    return [("f_khz_lo", f_lo / 1e3), ("f_khz_hi", f_hi / 1e3),
+            ("sensitivity_pct_per_v", sensitivity)]
+
+
+BENCHES = {
+    "fullscale": measure_fullscale,
+    "psens": measure_psens,
+    "startup": measure_startup,
+    "transfer": measure_transfer,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m napvfc.measure",
+        description="Print a bench's figures from the files its deck wrote.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", nargs="?",
+                        help="the bench's run folder (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+
+    # Measure everything before printing a figure
+    try:
+        folder = args.folder or os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasurementError("no folder given and SIGNOFF_DIR is not set")
+        folder = Path(folder)
+        if not folder.is_dir():
+            raise MeasurementError(f"{folder}: no such folder")
+        figures = BENCHES[args.bench](folder)
+    except MeasurementError as exc:
+        print(f"error: {args.bench}: {exc}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {value:.7g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

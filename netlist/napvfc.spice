@@ -1,0 +1,15 @@
+* napvfc
+
+.include vfc_bias.spice
+.include vfc_vtoi.spice
+.include vfc_cdc.spice
+.include vfc_vwc.spice
+.include vfc_buf.spice
+
+.subckt napvfc vdd vss vdd_core vin vh vl ibias rst_n fout fout_core
+Xbias vdd vss ibias bn bp vfc_bias
+Xvtoi vdd vss vin isink bn bp vfc_vtoi
+Xcdc vdd vss isink up vc vfc_cdc
+Xvwc vdd vss vc vh vl rst_n up bn bp vfc_vwc
+Xbuf vdd vss vdd_core up fout fout_core vfc_buf
+.ends napvfc
