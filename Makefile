@@ -12,8 +12,8 @@ test:
 	$(PYTHON) -m pytest -v tests
 
 transfer:
-	signoff sim $(CONFIG) transfer --corner tt
-	@cat build/$(notdir $(basename $(CONFIG))).sim.transfer/spec/transfer/tt/transfer_table.txt 2>/dev/null || true
+	-signoff sim $(CONFIG) transfer --corner tt
+	cat build/signoff/napvfc.sim.transfer/spec/transfer/tt/transfer_table.txt
 
 signoff:
 	signoff run $(CONFIG)

@@ -17,7 +17,7 @@ Vrst rst_n 0 pulse(0 {vdd} 2u 10n 10n 1 2)
 set wr_singlescale
 set wr_vecnames
 save v(fout) v(rst_n) i(vdd)
-tran 10n 20u 0 20n
+tran 2n 30u 0 5n
 wrdata fullscale.txt v(fout) v(rst_n) i(vdd)
 .endc
 

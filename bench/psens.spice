@@ -22,10 +22,10 @@ set wr_singlescale
 set wr_vecnames
 save v(fout) v(rst_n) i(vdd) v(vdd)
 alter vdd dc = $&supply_lo
-tran 10n 20u 0 20n
+tran 2n 30u 0 5n
 wrdata psens_lo.txt v(fout) v(rst_n) i(vdd) v(vdd)
 alter vdd dc = $&supply_hi
-tran 10n 20u 0 20n
+tran 2n 30u 0 5n
 wrdata psens_hi.txt v(fout) v(rst_n) i(vdd) v(vdd)
 .endc
 

@@ -18,7 +18,7 @@ Vrst rst_n 0 pwl(0 0 5u 0 5.01u {vdd})
 set wr_singlescale
 set wr_vecnames
 save v(fout) v(rst_n)
-tran 10n 80u 0 20n
+tran 2n 80u 0 5n uic
 wrdata startup.txt v(fout) v(rst_n)
 .endc
 

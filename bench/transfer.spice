@@ -24,8 +24,9 @@ let index = 1
 foreach level 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8
   alter vin dc = $level
   let stop = 2u + 4.5 * 2.6u * 0.8 / $level
-  tran 10n $&stop 0 20n
-  wrdata transfer_$&index.txt v(fout) v(rst_n) v(vin)
+  tran 2n $&stop 0 5n
+  set file = transfer_{$&index}.txt
+  wrdata $file v(fout) v(rst_n) v(vin)
   let index = index + 1
 end
 .endc

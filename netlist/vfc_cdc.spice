@@ -39,16 +39,14 @@ XMPI upn up vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps
 XMNI upn up vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * charge steering
-* 2u/0.45u switches drop under 20 mV at 8 uA; the dumps keep each copy
-* drawing current while the other side is in use
+* 2u/0.45u switches drop under 20 mV at 8 uA. Each copy is dumped to its far rail
+* while the other is in use, so no node is left on a diode that carries no current.
 XMPS pa upn vc vdd sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMPX pa up dp vdd sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMND dp dp vss vss sg13_hv_nmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMNX pa upn vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * discharge steering
 XMNS na upn vc vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMNX na up dn vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMPD dn dn vdd vdd sg13_hv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMPX na upn vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * half-size dummies on vc
 * each takes back the channel charge that its switch drops on vc
@@ -67,8 +65,6 @@ Cw_isink isink vss 20f
 Cw_pa pa vss 10f
 Cw_na na vss 10f
 Cw_nd nd vss 15f
-Cw_dp dp vss 5f
-Cw_dn dn vss 5f
 Cw_upn upn vss 10f
 Cw_up up vss 10f
 Cw_vc vc vss 30f
