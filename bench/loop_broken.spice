@@ -29,14 +29,14 @@ Vinj gate out dc 0 ac 1
 
 * follower, R0 and wire loads copied from vfc_vtoi; keep them equal to it
 XMF isink gate sense 0 sg13_hv_nmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
-XR0 sense r1 0 rppd w=2u l=96.46u b=0
-XR1 r1 r2 0 rppd w=2u l=96.46u b=0
-XR2 r2 r3 0 rppd w=2u l=96.46u b=0
-XR3 r3 r4 0 rppd w=2u l=96.46u b=0
-XR4 r4 r5 0 rppd w=2u l=96.46u b=0
-XR5 r5 r6 0 rppd w=2u l=96.46u b=0
-XR6 r6 r7 0 rppd w=2u l=96.46u b=0
-XR7 r7 0 0 rppd w=2u l=96.46u b=0
+XR0 sense r1 0 rppd w=2u l=97.71u b=0
+XR1 r1 r2 0 rppd w=2u l=97.71u b=0
+XR2 r2 r3 0 rppd w=2u l=97.71u b=0
+XR3 r3 r4 0 rppd w=2u l=97.71u b=0
+XR4 r4 r5 0 rppd w=2u l=97.71u b=0
+XR5 r5 r6 0 rppd w=2u l=97.71u b=0
+XR6 r6 r7 0 rppd w=2u l=97.71u b=0
+XR7 r7 0 0 rppd w=2u l=97.71u b=0
 Cw_gate gate 0 10f
 Cw_sense sense 0 20f
 Cw_r1 r1 0 5f

@@ -29,6 +29,8 @@ Ibias vdd ibias 10u
 Rbias vdd ibias 10Meg
 
 * capacitor current
+* The 10 MOhm adds about 0.25 uA, so the ramps run a little above
+* I / 10 pF. The bench prints the ramp it measured.
 Isink isink 0 {iset}
 Rsink isink 0 10Meg
 
@@ -41,24 +43,28 @@ Xcdc vdd 0 isink up vc vfc_cdc
 Xvwc vdd_vwc 0 vc vh vl rst_n up bn bp vfc_vwc
 Xbuf vdd 0 vdd_core up fout fout_core vfc_buf
 
-* output loads; 10 fF stands in for the counter input
+* output loads
+* 10 fF stands in for the counter input on fout_core
 Cfout fout 0 5p
 Cfcore fout_core 0 10f
 
-.options method=gear reltol=1e-4
+* A tighter truncation tolerance keeps the select edges from driving the
+* Newton iterates of the PSP models out of range.
+.options method=gear reltol=1e-4 trtol=3
 
 .control
 set num_threads=1
 let failures = 0
 save vc vmeas#branch
 
+* step the capacitor current
 foreach k 1 2 4 8
   alterparam iset = {$k}u
   reset
   let tstop = 0.5e-6 + 85e-6/$k
   tran 1n $&tstop 0 10n
 
-  * first top, to count the bottoms from
+  * find the first top, to count the bottoms from
   let t1 = -1
   meas tran t1 when v(vc)=1.95 rise=1
   if t1 < 0
@@ -66,7 +72,7 @@ foreach k 1 2 4 8
     let failures = failures + 1
   end
 
-  * tops 2 to 4
+  * average the delay over tops 2 to 4
   * The threshold crossing is taken on the straight ramp through 1.90 and
   * 1.95 V, because a comparator that trips early never lets vc reach vh.
   let sum_top = 0
@@ -92,7 +98,7 @@ foreach k 1 2 4 8
     end
   end
 
-  * bottoms 1 to 3, the same way under vl
+  * average bottoms 1 to 3 the same way under vl
   let sum_bot = 0
   let n_bot = 0
   foreach j 1 2 3
@@ -115,11 +121,16 @@ foreach k 1 2 4 8
     end
   end
 
-  * supply current of the window comparator over the measured cycles
-  let idd = 0
+  * average the supply current of the window comparator
+  let idd = -1
   meas tran idd avg vmeas#branch from=$&t1 to=$&tstop
+  if idd < 0
+    echo "error: supply current at {$k}u not found"
+    let failures = failures + 1
+  end
 
-  if n_top = 3 & n_bot = 3
+  * print the figures
+  if n_top = 3 & n_bot = 3 & idd > 0
     let td_top = 1e9*sum_top/n_top
     let td_bot = 1e9*sum_bot/n_bot
     let idd_ua = 1e6*idd

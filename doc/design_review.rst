@@ -50,9 +50,10 @@ The last column names the row, bench or fault of this project that covers it.
    * - The CI time had no time-step basis: 0.1 V at ss_cold simulated at 1 ns steps
        takes 91,000 points
      - medium
-     - a maximum step of 20 ns in every converter bench, checked once against 2 ns,
-       and the CPU time of each bench recorded
-     - the step check in doc/failures.rst; CPU times in the README
+     - an explicit maximum step in every converter bench, checked once against a
+       finer one, and the CPU time of each bench recorded. The step is 5 ns with
+       backward Euler, because 20 ns stalled ngspice (see the design failures)
+     - the step check in the design failures; CPU times in the README
    * - A realised typical full scale of 379 kHz puts the slow-hot crossing at 304 kHz
      - low
      - the realised typical full scale is centred at 386 kHz, window 375 to 397 kHz

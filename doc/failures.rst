@@ -16,22 +16,32 @@ Timestep too small in the converter
 The first whole-converter runs stopped with 'timestep too small' near a reversal, in 13
 of 30 mismatch samples of fullscale and in some inputs of transfer. ngspice names the
 first node of the deck (vh), but moving vl ahead of vh moves the message to vl, so the
-name tells nothing about the cause. Three causes were found and fixed:
+name tells nothing about the cause. The step falls from about 10 ns to 1e-20 s without
+one converged point, which points at a device equation rather than at the step.
+
+The cause was found in scratch copies of the kit's models, which the project does not
+use. With impact ionization turned off (swimpact = 0) in the sg13_hv PMOS model, a
+sweep of 45 runs (15 inputs from 0.1 to 0.8 V at -40, 27 and 125 C) had no failure,
+and with it turned off in the PMOS devices of vfc_comp_n alone the same sweep had
+none either. With the kit's models as they are, 2 of the 45 runs failed at a 5 ns
+step and 1 of 45 at a 2 ns step. The kit's models are not changed.
+
+The converter benches therefore integrate with backward Euler (method=gear, maxord=1)
+at a maximum step of 5 ns, which ran the 45-run sweep without a failure. At 0.1 and
+0.8 V it gives the same frequency as second-order gear at 1 ns within 0.003%
+(48.972 and 386.25 kHz at tt). It takes about three times the CPU time.
+
+Two changes made on the way are kept, because each removed a weak point:
 
 - The dump nodes of vfc_cdc sat on diode-connected devices that carried no current for
   half of each period. Each copy is now dumped to its far rail through a switch.
 - The comparator output, a slow analog edge, was inside the positive-feedback loop of
   the select switch and the output inverter. A restoring inverter after each
   comparator now squares the edge before the select, which took the failures of a
-  39-run sweep (12 samples at 0.2, 0.3 and 0.5 V plus the nominal runs) from 5 to 0
-  at a 5 ns step.
-- With a maximum step of 20 ns the solver reached the fast select edge with a step it
-  could not recover from. The converter benches now use a maximum step of 5 ns. With
-  10 ns, 2 of the same 39 runs still failed.
+  39-run mismatch sweep at a 5 ns step from 5 to 0.
 
-KLU, a 1 TOhm shunt on every node, trapezoidal integration and looser current
-tolerances were each tried and moved the failures without removing them, so none of
-them is used.
+KLU, a 1 TOhm shunt on every node, trapezoidal integration, a looser reltol and looser
+current tolerances were each tried and moved the failures without removing them.
 
 Gain margin of the V-to-I loop
 ------------------------------

@@ -12,13 +12,16 @@ XM1 da inp tail vss sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.04p as=5.44p pd=16.76u 
 XM2 db inn tail vss sg13_hv_nmos w=16u l=0.45u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 
 * diode loads
+* small, so that da and db settle within a nanosecond
 XM3 da da vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XM4 db db vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * pull-up, twice the inp side
 XM5 out da vdd vdd sg13_hv_pmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 
-* pull-down path, twice the inn side
+* pull-down, twice the inn side
+* The output balances at the gate voltage of XM7, and the threshold stage
+* in vfc_vwc is a scaled copy of XM7. Resize both together.
 XM6 dc db vdd vdd sg13_hv_pmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 XM7 dc dc vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XM8 out dc vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
