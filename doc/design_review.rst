@@ -72,3 +72,43 @@ The last column names the row, bench or fault of this project that covers it.
      - none is possible within the supply range of the specification; the caveat is
        stated and no lifetime is claimed
      - README and datasheet
+
+Review of the window comparator change
+--------------------------------------
+
+The threshold stages of vfc_vwc, the rail dumps of vfc_cdc and backward-Euler
+integration change the plan, so they were read the same way by a reader with no part
+in them, working from the specification, the plan and the netlists. The reading used
+six short ngspice runs of the schematic (fullscale at the slow-hot crossing, vfc_cdc
+with vfc_vwc on the real vc net at ss_cold and ff_hot, and DC sweeps of both
+comparators with their threshold stages).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 32 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Full scale at tt read 372.9 kHz and the slow-hot crossing 302.1 kHz, only 0.7%
+       above the 300 kHz limit
+     - medium
+     - R0 segments shortened to 97.71 um, which centres tt at 385.8 kHz
+     - row f_fullscale; the slow-hot crossing run in the README
+   * - The comp_p threshold stage trips 1.4 to 2.4 mV early, where its comment said
+       0.2 mV, and vwc_delay counts that offset as negative delay at low current
+     - low
+     - comments corrected; the offset narrows the window and changes gain only
+     - bench vwc_delay; the model's fit against 1/I, not built yet
+   * - The backward-Euler step check was made on a netlist that has since changed
+     - low
+     - check repeated on the final netlist
+     - step check in the README
+
+Checked and found sound in the reading: polarity and a single up edge at both
+reversals at ss_cold and ff_hot, the handover of the select in both directions, reset
+while C0 discharges, a loop delay of 7.6 to 9.2 ns against 16 ns, the fixed charge of
+the rail dumps (a gain change of about 0.3%, at most 0.025% of full scale left after a
+fit of gain, offset and delay), headroom at 3.0 V, and a supply current of 214.5 uA at
+tt.

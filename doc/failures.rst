@@ -27,21 +27,42 @@ none either. With the kit's models as they are, 2 of the 45 runs failed at a 5 n
 step and 1 of 45 at a 2 ns step. The kit's models are not changed.
 
 The converter benches therefore integrate with backward Euler (method=gear, maxord=1)
-at a maximum step of 5 ns, which ran the 45-run sweep without a failure. At 0.1 and
-0.8 V it gives the same frequency as second-order gear at 1 ns within 0.003%
-(48.972 and 386.25 kHz at tt). It takes about three times the CPU time.
+at a maximum step of 5 ns. The 45-run sweep then had no failure, and a whole sign-off
+run of the final netlists (transfer, fullscale with 30 samples, startup and psens at
+every corner, and both planted faults, about 100 converter runs) had none either.
+The step check against second-order gear at 1 ns is recorded in the README. Backward
+Euler takes about three times the CPU time of second-order gear.
+
+The bench vwc_delay keeps second-order gear with trtol=3, which ran its 18 long runs
+without a failure where 6 had failed before.
 
 Two changes made on the way are kept, because each removed a weak point:
 
 - The dump nodes of vfc_cdc sat on diode-connected devices that carried no current for
   half of each period. Each copy is now dumped to its far rail through a switch.
 - The comparator output, a slow analog edge, was inside the positive-feedback loop of
-  the select switch and the output inverter. A restoring inverter after each
-  comparator now squares the edge before the select, which took the failures of a
-  39-run mismatch sweep at a 5 ns step from 5 to 0.
+  the select switch and the output inverter. A threshold stage after each comparator
+  now squares the edge before the select (see the next entry).
 
 KLU, a 1 TOhm shunt on every node, trapezoidal integration, a looser reltol and looser
 current tolerances were each tried and moved the failures without removing them.
+
+Slow window comparator
+----------------------
+With each comparator output routed straight to the select and the inverter, the loop
+delay at 8 uA was 20 and 32 ns at tt and 23 and 33 ns at ff_hot (top and bottom),
+against 16 ns. A symmetrical-OTA comparator rests near the voltage of its own output
+mirror diode (about 0.8 V for vfc_comp_n, vdd less 0.9 V for vfc_comp_p), far from the
+inverter threshold, so the output had to swing more than a volt on a gain of about 60.
+A threshold stage, a scaled copy of that diode with a 5 uA load, now follows each
+comparator and trips near its balance point. The delay at ff_hot and 0.8 mV/ns is
+9.7 ns at the top and 8.8 ns at the bottom (vwc_delay, schematic).
+
+Two attempts before it failed. Stacked diodes that moved the balance point to
+mid-supply did not track over corners (15 ns at the top at ff_hot, and the trough at
+tt never reached vl). A 1 um mirror in vfc_comp_p fixed its current, which ran 40% over
+ratio at 0.45 um, but added 2 to 3 ns, so the final mirror is 1.5 to 1 by width at
+0.45 um.
 
 Gain margin of the V-to-I loop
 ------------------------------

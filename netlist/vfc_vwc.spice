@@ -10,17 +10,17 @@ Xcn vdd vss vc vh outn bn bp vfc_comp_n
 Xcp vdd vss vc vl outp bn bp vfc_comp_p
 
 * threshold stage of comp_n
-* XMQN runs at the current density of XM7 in vfc_comp_n, so xn trips exactly
-* where outn balances, at every corner and supply. The load is two PMOS bias
-* units in series for 5 uA.
+* XMQN runs at the current density of XM7 in vfc_comp_n, so xn trips within
+* 0.7 mV (input-referred) of the point where outn balances, at ss_cold and ff_hot.
+* The load is two PMOS bias units in series for 5 uA.
 XMQN xn outn vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMLN1 ln bp vdd vdd sg13_hv_pmos w=16u l=2u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 XMLN2 xn bp ln vdd sg13_hv_pmos w=16u l=2u ng=1 ad=5.44p as=5.44p pd=32.68u ps=32.68u
 
 * threshold stage of comp_p
 * XMQP runs at about 70% of the current density of XM7 in vfc_comp_p, which
-* moves the trip about 0.2 mV early at the input. The load is two NMOS bias
-* units in series for 5 uA.
+* moves the trip 1.4 to 2.4 mV early at the input (ss_cold to ff_hot). That only
+* narrows the window, a gain change. The load is two NMOS bias units in series.
 XMQP xp outp vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMLP1 lp bn vss vss sg13_hv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMLP2 xp bn lp vss sg13_hv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
