@@ -83,7 +83,14 @@ one at 0.1 V, because the input pair's gate capacitance feeds vin into the sense
 Both exceed 55 degrees at every corner.
 
 The converter benches integrate with backward Euler at a maximum step of 5 ns, because
-ngspice stalls with the kit's PSP models otherwise (see `doc/failures.rst`).
+ngspice stalls with the kit's PSP models otherwise (see `doc/failures.rst`). The step
+was checked once against second-order gear at a 1 ns maximum step, on fullscale at tt
+run as a scratch bench over 150 us (schematic):
+
+| vin | Backward Euler, 5 ns | Gear, 1 ns | Difference |
+|---|---|---|---|
+| 0.1 V | 49.069 kHz | 49.068 kHz | 0.002% |
+| 0.8 V | 385.80 kHz | 385.78 kHz | 0.005% |
 
 ## Using it
 
