@@ -6,25 +6,10 @@
 .param vdd=3.3 vdd_core=1.2
 .param vin=0.8
 
-.include ../netlist/vfc_bias.spice
-.include ../netlist/vfc_vtoi.spice
-.include ../netlist/vfc_cdc.spice
+.include frontend.spice
 
-* supply and bias
-Vdd vdd 0 {vdd}
-Ibias vdd ibias 10u
-Rbias vdd ibias 10meg
-Xbias vdd 0 ibias bn bp vfc_bias
-
-* input through its source resistance
+* input source
 Vin vsource 0 {vin}
-Rin vsource vin 1k
-
-* converter front end, charging into a held vc
-Xdut vdd 0 vin isink bn bp vfc_vtoi
-Xcdc vdd 0 isink vdd vc vfc_cdc
-Vc vcsource 0 1.5
-Rc vcsource vc 1k
 
 .control
 save v(vsource) v(xdut.sense)

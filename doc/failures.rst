@@ -33,8 +33,9 @@ every corner, and both planted faults, about 100 converter runs) had none either
 The step check against second-order gear at 1 ns is recorded in the README. Backward
 Euler takes about three times the CPU time of second-order gear.
 
-The bench vwc_delay keeps second-order gear with trtol=3, which ran its 18 long runs
-without a failure where 6 had failed before.
+The bench vwc_delay also sets trtol=3, which ran its 18 long runs with second-order
+gear without a failure where 6 had failed before. Under signoff the backward-Euler
+setting of the configuration applies to it too.
 
 Two changes made on the way are kept, because each removed a weak point:
 

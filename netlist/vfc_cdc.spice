@@ -39,8 +39,9 @@ XMPI upn up vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps
 XMNI upn up vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * charge steering
-* 2u/0.45u switches; the PMOS one runs as a cascode near 0.5 V of drop. Each copy is dumped to its far rail
-* while the other is in use, so no node is left on a diode that carries no current.
+* 2u/0.45u switches, the PMOS one running as a cascode with about 0.5 V of drop.
+* Each copy is dumped to its far rail while the other is in use, so no node is
+* left on a diode that carries no current.
 XMPS pa upn vc vdd sg13_hv_pmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMNX pa upn vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 

@@ -78,6 +78,10 @@ Block figures, also schematic, from `signoff sim` at the bench named:
 | Phase margin, loop broken at the follower gate, 0.1 / 0.8 V (deg) | 66.9 / 78.4 at tt, 60.7 / 68.9 at ff_hot | loop_broken |
 | Frequency at 0.8 V at the slow-hot crossing (ss, 3.0 V, 125 C, wcs) (kHz) | 312.5 | fullscale --corner ss_cold --at temp=125 |
 
+The vwc_delay figures at 125 C, -40 C and ss_cold come from runs with second-order
+gear. The tt and ff_hot points were run again with the configuration's backward Euler
+and gave the same delays to 0.1 ns.
+
 The closed-loop margin (row phase_margin) reads 3 to 4 degrees above the broken-loop
 one at 0.1 V, because the input pair's gate capacitance feeds vin into the sense node.
 Both exceed 55 degrees at every corner.
