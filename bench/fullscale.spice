@@ -16,9 +16,9 @@ Vrst rst_n 0 pulse(0 {vdd} 2u 10n 10n 1 2)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(fout) v(rst_n) i(vdd)
+save v(fout) v(fout_core) v(rst_n) i(vdd)
 tran 2n 30u 0 5n
-wrdata fullscale.txt v(fout) v(rst_n) i(vdd)
+wrdata fullscale.txt v(fout) v(fout_core) v(rst_n) i(vdd)
 .endc
 
 .end

@@ -11,10 +11,11 @@ import numpy as np
 from napvfc.errors import MeasurementError
 from napvfc.linearity import best_fit_line, end_ratio, linearity_error, residuals
 from napvfc.waveform import (average_current, duty_cycle, edges, edges_after, frequency,
-                             period_window, release_time, time_average)
+                             high_level, period_window, release_time, time_average)
 from napvfc.wrdata import read_wrdata
 
 FOUT = "v(fout)"
+FOUT_CORE = "v(fout_core)"
 RESET_N = "v(rst_n)"
 SUPPLY_CURRENT = "i(vdd)"
 SUPPLY = "v(vdd)"
@@ -43,7 +44,8 @@ def falling_after_release(table):
 
 
 def measure_fullscale(folder):
-    table = read_run("fullscale", folder / "fullscale.txt", [FOUT, RESET_N, SUPPLY_CURRENT])
+    table = read_run("fullscale", folder / "fullscale.txt",
+                     [FOUT, FOUT_CORE, RESET_N, SUPPLY_CURRENT])
     time = table["time"]
 
     # Measure over periods 2 to 4
@@ -53,7 +55,15 @@ def measure_fullscale(folder):
     duty = duty_cycle(time, table[FOUT], start, stop, name="fout")
     idd = average_current(time, table[SUPPLY_CURRENT], start, stop)
 
-    return [("f_khz", f / 1e3), ("duty_pct", duty * 100), ("idd_ua", idd * 1e6)]
+    # Check the level-shifted copy over its own periods 2 to 4
+    release = release_time(time, table[RESET_N])
+    core_falling = edges_after(edges(time, table[FOUT_CORE], "falling", name="fout_core"), release)
+    core_start, core_stop = period_window(core_falling, 2, 4)
+    f_core = frequency(core_falling, 2, 4)
+    core_high = high_level(time, table[FOUT_CORE], core_start, core_stop, name="fout_core")
+
+    return [("f_khz", f / 1e3), ("duty_pct", duty * 100), ("idd_ua", idd * 1e6),
+            ("f_core_khz", f_core / 1e3), ("core_high_v", core_high)]
 
 
 def measure_startup(folder):

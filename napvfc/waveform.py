@@ -116,6 +116,23 @@ def duty_cycle(time, values, start, stop, threshold=None, name="waveform"):
     return high_time(time, values, threshold, start, stop) / (stop - start)
 
 
+def high_level(time, values, start, stop, threshold=None, name="waveform"):
+    """Lowest mid-pulse level of the high phases that end within (start, stop]."""
+    if threshold is None:
+        threshold = swing_midpoint(values, name)
+    rising = crossings(time, values, threshold, "rising")
+    falling = crossings(time, values, threshold, "falling")
+    levels = []
+    for fall in falling[(falling > start) & (falling <= stop)]:
+        before = rising[rising < fall]
+        if before.size == 0:
+            raise MeasurementError(f"{name} falls at {fall * 1e6:.4g} us with no rise before it")
+        levels.append(np.interp((before[-1] + fall) / 2, time, values))
+    if not levels:
+        raise MeasurementError(f"{name} has no high phase in the window")
+    return float(min(levels))
+
+
 def time_average(time, values, start=None, stop=None):
     """Average over [start, stop] by the trapezoid rule on the samples' own grid.
 

@@ -194,4 +194,5 @@ def test_fullscale_from_ngspice(tmp_path):
     result = run("fullscale", tmp_path)
     assert_passes(result)
     assert figures(result.stdout) == pytest.approx(
-        {"f_khz": 400.0, "duty_pct": 40.4, "idd_ua": 196.68}, rel=1e-6)
+        {"f_khz": 400.0, "duty_pct": 40.4, "idd_ua": 196.68, "f_core_khz": 400.0,
+         "core_high_v": 1.2}, rel=1e-6)

@@ -5,7 +5,7 @@ import pytest
 
 from napvfc.errors import MeasurementError
 from napvfc.waveform import (average_current, crossings, duty_cycle, edges, edges_after,
-                             frequency, period_window, release_time, swing_midpoint, time_average)
+                             frequency, high_level, period_window, release_time, swing_midpoint, time_average)
 
 US = 1e-6
 RAMP = 20e-9
@@ -162,3 +162,22 @@ def test_time_average_weights_uneven_steps():
 def test_window_outside_record_fails():
     with pytest.raises(MeasurementError, match="outside the record"):
         time_average(np.array([0.0, 1.0]), np.array([1.0, 1.0]), 0.5, 2.0)
+
+
+@pytest.mark.parametrize("levels", [(1.20, 1.10, 1.15), (1.15, 1.20, 1.10)])
+def test_high_level_is_lowest_plateau(levels):
+    # Lower the second half of each pulse's plateau, which only a mid-pulse sample sees
+    time = np.array([0, 1, 1.01, 1.5, 1.51, 2, 2.01, 3, 3.01, 3.5, 3.51, 4, 4.01,
+                     5, 5.01, 5.5, 5.51, 6, 6.01, 7.0]) * US
+    values = [0.0]
+    for level in levels:
+        values += [0.0, level, level, level - 0.05, level - 0.05, 0.0]
+    values = np.array(values[:1] + values[1:] + [0.0])[:time.size]
+    assert high_level(time, values, 0.5 * US, 6.5 * US) == pytest.approx(min(levels), abs=0.03)
+    assert high_level(time, values, 2.5 * US, 4.5 * US) == pytest.approx(levels[1], abs=0.03)
+
+
+def test_high_level_without_pulse_fails():
+    time, values = square_wave([(1.0 * US, 2.0 * US)], 5.0 * US)
+    with pytest.raises(MeasurementError, match="no high phase"):
+        high_level(time, values, 2.5 * US, 4.5 * US)

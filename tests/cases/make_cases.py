@@ -16,12 +16,14 @@ RAMP = 10e-9
 LOW, HIGH = 0.0, 3.3
 
 
-def pulses(highs, ramp=RAMP):
+def pulses(highs, ramp=RAMP, levels=None):
     """Corners of a trapezoid wave that is high between each (rise, fall) pair at half swing."""
+    if levels is None:
+        levels = [HIGH] * len(highs)
     corners = []
-    for rise, fall in highs:
-        corners += [(rise - ramp / 2, LOW), (rise + ramp / 2, HIGH),
-                    (fall - ramp / 2, HIGH), (fall + ramp / 2, LOW)]
+    for (rise, fall), level in zip(highs, levels):
+        corners += [(rise - ramp / 2, LOW), (rise + ramp / 2, level),
+                    (fall - ramp / 2, level), (fall + ramp / 2, LOW)]
     return corners
 
 
@@ -87,7 +89,14 @@ def make_fullscale():
 
     fout = pulses(highs_pairs)
     rst = reset_corners(release)
-    grid = time_grid(stop, fout, rst)
+
+    # Delay fout_core by 30 ns and give each pulse its own level
+    core_delay = 30e-9
+    core_pairs = [(on_grid(rise + core_delay), on_grid(fall + core_delay)) for rise, fall in highs_pairs]
+    core_levels = [1.20, 1.21, 1.19, 1.17, 1.18, 1.16, 1.22]
+    fout_core = pulses(core_pairs, levels=core_levels)
+
+    grid = time_grid(stop, fout, fout_core, rst)
     v_fout = sample(fout, grid, LOW)
 
     # Supply draws a standing current plus a part that follows fout
@@ -95,14 +104,22 @@ def make_fullscale():
     i_vdd = -(standing + per_volt * v_fout)
 
     write_wrdata(folder / "fullscale.txt", {
-        "time": grid, "v(fout)": v_fout, "v(rst_n)": sample(rst, grid, LOW), "i(vdd)": i_vdd})
+        "time": grid, "v(fout)": v_fout, "v(fout_core)": sample(fout_core, grid, LOW),
+        "v(rst_n)": sample(rst, grid, LOW), "i(vdd)": i_vdd})
 
     window = falls[4] - falls[1]
+
+    # Pulses of unequal level cross the half-swing threshold off their nominal times
+    core_threshold = max(core_levels) / 2
+    core_falls = np.array([fall + RAMP / 2 - RAMP * core_threshold / level
+                           for (_, fall), level in zip(core_pairs, core_levels)])
     duty = float(np.sum(highs[2:5]) / window)
     write_expected(folder, {
         "f_khz": 3 / window / 1e3,
         "duty_pct": duty * 100,
         "idd_ua": (standing + per_volt * HIGH * duty) * 1e6,
+        "f_core_khz": 3 / (core_falls[4] - core_falls[1]) / 1e3,
+        "core_high_v": min(core_levels[2:5]),
     })
 
 
