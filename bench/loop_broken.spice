@@ -27,7 +27,9 @@ Xamp vdd 0 vin sense out bn bp vfc_opamp
 * It carries no DC, and the gate impedance is far above the amplifier's output impedance.
 Vinj gate out dc 0 ac 1
 
-* follower, R0 and wire loads copied from vfc_vtoi; keep them equal to it
+* follower and R0 copied from the schematic of vfc_vtoi; keep them equal to it
+* The loop can only be cut outside the drawn block, so this bench runs on the
+* schematic alone, with no wire loads.
 XMF isink gate sense 0 sg13_hv_nmos w=20u l=1u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 XR0 sense r1 0 rppd w=2u l=97.71u b=0
 XR1 r1 r2 0 rppd w=2u l=97.71u b=0
@@ -37,15 +39,6 @@ XR4 r4 r5 0 rppd w=2u l=97.71u b=0
 XR5 r5 r6 0 rppd w=2u l=97.71u b=0
 XR6 r6 r7 0 rppd w=2u l=97.71u b=0
 XR7 r7 0 0 rppd w=2u l=97.71u b=0
-Cw_gate gate 0 10f
-Cw_sense sense 0 20f
-Cw_r1 r1 0 5f
-Cw_r2 r2 0 5f
-Cw_r3 r3 0 5f
-Cw_r4 r4 0 5f
-Cw_r5 r5 0 5f
-Cw_r6 r6 0 5f
-Cw_r7 r7 0 5f
 
 * charging into a held vc
 Xcdc vdd 0 isink vdd vc vfc_cdc

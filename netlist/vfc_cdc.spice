@@ -61,13 +61,4 @@ XC0B vc vss cap_cmim w=40.8u l=40.8u
 XC0C vc vss cap_cmim w=40.8u l=40.8u
 XC0D vc vss cap_cmim w=40.8u l=40.8u
 
-* wire loads, estimated
-Cw_isink isink vss 20f
-Cw_pa pa vss 10f
-Cw_na na vss 10f
-Cw_nd nd vss 15f
-Cw_upn upn vss 10f
-Cw_up up vss 10f
-Cw_vc vc vss 30f
-
 .ends vfc_cdc

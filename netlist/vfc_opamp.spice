@@ -29,10 +29,4 @@ XMP4 out bp vdd vdd sg13_hv_pmos w=16u l=2u ng=1 ad=5.44p as=5.44p pd=32.68u ps=
 XRZ da cz vss rppd w=1u l=44u b=0
 XCC cz out cap_cmim w=25.8u l=25.8u
 
-* wire loads, estimated
-Cw_tail tail vss 10f
-Cw_da da vss 10f
-Cw_db db vss 10f
-Cw_cz cz vss 5f
-
 .ends vfc_opamp

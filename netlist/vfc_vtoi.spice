@@ -26,15 +26,4 @@ XR7 r7 vss vss rppd w=2u l=97.71u b=0
 XRD0 vss vss vss rppd w=2u l=97.71u b=0
 XRD1 vss vss vss rppd w=2u l=97.71u b=0
 
-* wire loads, estimated
-Cw_gate gate vss 10f
-Cw_sense sense vss 20f
-Cw_r1 r1 vss 5f
-Cw_r2 r2 vss 5f
-Cw_r3 r3 vss 5f
-Cw_r4 r4 vss 5f
-Cw_r5 r5 vss 5f
-Cw_r6 r6 vss 5f
-Cw_r7 r7 vss 5f
-
 .ends vfc_vtoi
