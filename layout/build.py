@@ -15,7 +15,7 @@ def main():
     wanted = globals().get("cells") or ",".join(BLOCKS)
     for name in wanted.split(","):
         if name not in BLOCKS:
-            raise SystemExit(f"layout: no drawing for {name}")
+            raise ValueError(f"layout: no drawing for {name}")
         module = __import__(name)
         draw.progress(f"drawing {name}")
         module.draw_block().write()

@@ -13,7 +13,7 @@ WIDTH = 800
 def snapshot(name):
     gds = ROOT / "build" / "gds" / f"{name}.gds"
     if not gds.exists():
-        raise SystemExit(f"snapshot: {gds.relative_to(ROOT)} is missing, run make layout first")
+        raise FileNotFoundError(f"snapshot: {gds.relative_to(ROOT)} is missing, run make layout first")
     view = pya.LayoutView()
     view.load_layout(str(gds), True)
     view.load_layer_props(str(LAYER_PROPERTIES))
