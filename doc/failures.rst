@@ -72,3 +72,25 @@ The phase margin read 80 to 115 degrees but |T| stayed flat out to 150 MHz, whic
 7.6 dB of gain margin at ss_cold. The resistor is now 11.4 kOhm (rppd, l = 44 um), which
 gives at least 20 dB of gain margin at every corner with 63 degrees or more of phase
 margin.
+
+Metal5 slit rule in vfc_cdc
+---------------------------
+The first vss tie of C0's bottom plates was one Metal5 sheet from the capacitor array
+to the block ring. When a netlist slip widened the block, the sheet grew past 30 um and
+the kit's deck flagged Slt.c.M5 (a Metal5 area wider than 30 um needs a slit). The tie
+is now a row of 2 um Metal5 straps every 6 um, which no netlist size can widen.
+
+Tap ring cleared the inner implant
+----------------------------------
+The first tap-ring primitive of the layout script filled its outline with pSD and then
+cut out the inside, which also removed the pSD of any ring drawn earlier within it, so
+a nested substrate ring lost its implant. Both blocks first worked round it by their
+drawing order. The primitive now draws pSD over the four sides of the ring only, and
+the work-arounds were removed. DRC and LVS of both blocks pass after the change.
+
+Layout build passed on a wrong block name
+-----------------------------------------
+KLayout's batch mode (klayout -zz -r) exits with status 0 when the script raises
+SystemExit, so `make layout` with an unknown block name printed nothing and passed.
+An exception of any other type gives status 1. The build and snapshot scripts now
+raise ValueError and FileNotFoundError.
