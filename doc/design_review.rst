@@ -26,7 +26,9 @@ The last column names the row, bench or fault of this project that covers it.
      - high
      - the layout script takes every size from the block's netlist, and such a fault
        is rebuilt with make layout
-     - not built yet: layouts and the layout fault are on the pending list
+     - the faults charge_mirror_half and miller_100f, each rebuilt with
+       ``build = "make layout"``, and the layout fault r0_strap, all in
+       ``signoff run signoff/napvfc.toml``
    * - The model takes C0 alone and a delay from an ideal ramp, and sits about 1%
        above the transistors at every input
      - high
@@ -112,3 +114,90 @@ while C0 discharges, a loop delay of 7.6 to 9.2 ns against 16 ns, the fixed char
 the rail dumps (a gain change of about 0.3%, at most 0.025% of full scale left after a
 fit of gain, offset and delay), headroom at 3.0 V, and a supply current of 214.5 uA at
 tt.
+
+Review of the layout and model plan
+-----------------------------------
+
+The layout section, the model section and the work that follows the first cut were
+read once more against the sign-off tool's rules, the kit and the netlists as built, by
+one reader with no part in them and with no simulation run. Findings 11, 14 and 15 of
+that reading concern the model and the counter and are taken up with them; the two below
+concern the drawn blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 32 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The Miller fault cannot be probed on a rebuilt layout: the loop bench reads
+       v(xdut.sense) and v(xdut.gate), inner nets of vfc_vtoi, and under a layout
+       fault only nets labelled in the top cell can be probed, so the run errors and
+       the fault counts as not caught
+     - high
+     - sense and gate are labelled on metal in vfc_vtoi's top cell, and every drawn
+       cell gives its ports explicitly in the configuration
+     - the fault miller_100f (``build = "make layout"``), which must fail row
+       phase_margin in ``signoff run signoff/napvfc.toml``
+   * - Faults on drawn blocks run on the clean build: a fault's copy carries the built
+       GDS, so a netlist patch alone is judged on the clean layout, and the
+       charge-mirror patch (2 units against 4 + 4) can crash a placer written for fixed
+       counts, and a crash is no catch
+     - medium
+     - every fault that touches a drawn block or the layout script names
+       ``build = "make layout"``; the script draws any unit count and fills an uneven
+       common-centroid row with dummies
+     - all three fault entries: charge_mirror_half and miller_100f in
+       ``signoff/napvfc.toml``, r0_strap in ``signoff/vfc_vtoi.toml``
+
+Also changed after that reading: the layout fault is a metal strap across one R0
+segment, which shortens R0 by a segment and is visible to LVS after series merging. A
+segment contacted at its other end is the same resistor and is no fault.
+
+Findings of the layout work
+---------------------------
+
+These came up while drawing and extracting vfc_vtoi and vfc_cdc. Each names the run
+that measured it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 32 32
+
+   * - Finding
+     - Severity
+     - Action
+     - Covered by
+   * - Extracted wiring capacitance is five to eight times the estimates that the
+       schematic carried: 83 fF on the amplifier's second-stage input, 58 fF on its
+       output, 53 fF on the tail, 40 fF on sense and 37 fF on the follower gate,
+       against 10 to 20 fF estimated (extracted netlist of
+       ``signoff run signoff/vfc_vtoi.toml``)
+     - medium
+     - the loop was checked on the extracted core: its margin falls by 1.8 to
+       2.9 degrees against the schematic and is least at ff_hot and 0.1 V, 63.0
+       against 65.3 degrees (the sign-off run and
+       ``signoff sim signoff/napvfc.toml loop --schematic``)
+     - row phase_margin on the extracted core in ``signoff run signoff/napvfc.toml``
+   * - Magic extracts no capacitance from the rppd bodies of R0 to the substrate
+       (about 26 fF a segment from the kit's figures)
+     - low
+     - none needed: the kit's rppd model carries that body capacitance to its bulk
+       terminal in both the schematic and the extracted netlist, so it is counted once
+     - read in the kit's resistor model; rows phase_margin and startup on the
+       extracted core
+   * - Ic/Id of vfc_cdc sits 0.47% below 1 at every corner, from channel-length
+       modulation in the discharge path (99.53, 99.57 and 99.51% at tt, ss_cold and
+       ff_hot, extracted)
+     - low
+     - kept: the row allows 99 to 101%, and it moves the duty cycle by about 0.1%
+     - row charge_ratio in ``signoff run signoff/vfc_cdc.toml``; row duty_cycle
+   * - Row charge_ratio of vfc_cdc is judged without mismatch samples; a scratch run
+       of 30 fixed-seed samples at tt gave σ 0.66% and a range of 97.9 to 100.8%, so
+       a sample can fall outside the block's own 99 to 101%
+     - low
+     - the block row stays a nominal check of the drawn mirrors; the converter's duty
+       cycle, which that ratio sets, is judged over the 30 samples
+     - row duty_cycle over 30 samples in ``signoff run signoff/napvfc.toml``

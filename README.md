@@ -23,9 +23,11 @@ converter runs from 3.0 to 3.6 V on sg13_hv devices over -40 to 125 C, with VH, 
 ```
 
 Each block is a hand-written SPICE subcircuit in `netlist/`, and the top level is
-`netlist/napvfc.spice`. The error budget that sets the sizes is in
-`doc/error_budget.rst`, the design review in `doc/design_review.rst`, and the design
-failures met so far in `doc/failures.rst`.
+`netlist/napvfc.spice`. vfc_vtoi and vfc_cdc are drawn by a KLayout script in
+`layout/`, which reads every size from the block's netlist. The error budget that sets
+the sizes is in `doc/error_budget.rst`, the design review in `doc/design_review.rst`,
+the runs at the crossings of the corners in `doc/crossings.rst`, and the design failures
+met so far in `doc/failures.rst`.
 
 ## Ports
 
@@ -42,54 +44,113 @@ failures met so far in `doc/failures.rst`.
 
 ## Results
 
-Every figure below is from the schematic netlists (junction areas and estimated wire
-loads, no layout yet), in the run `signoff run signoff/napvfc.toml --only lock,spec`
-of the netlists in this commit. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V,
--40 C, passives wcs) and ff_hot (ff, 3.6 V, 125 C, passives bcs). The offset and duty
-rows use 30 fixed-seed mismatch samples at tt.
+The main figures come from `signoff run signoff/napvfc.toml` on the netlists and layout
+script of this commit. vfc_vtoi and vfc_cdc are simulated as extracted from their
+layouts (Magic, capacitance only); vfc_bias, vfc_comp_n, vfc_comp_p and vfc_buf have no
+layout and are simulated from their netlists. The tool's own table therefore writes
+"met on the schematic" for every row, because four blocks are not drawn. The last
+column gives the worst figure of the same row with every block from its netlist, from
+`signoff sim signoff/napvfc.toml transfer fullscale offset loop startup psens --schematic`.
+The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives wcs) and ff_hot
+(ff, 3.6 V, 125 C, passives bcs). The offset and duty rows use 30 fixed-seed mismatch
+samples at tt.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| f(0.8 V) / f(0.1 V) | 7 to 9 | 7.862 | 7.886 | 7.804 |
-| Linearity error (% FS) | at most 1.0 | 0.147 | 0.126 | 0.179 |
-| Frequency at 0.8 V (kHz) | 300 to 500 | 385.8 | 323.1 | 464.3 |
-| V-to-I offset, 30 samples (mV) | ±6 | −1.71 to 2.17, σ 0.92 | | |
-| Duty cycle at 0.8 V, 30 samples (%) | 45 to 55 | 49.69 to 50.42 | | |
-| Phase margin at 0.1 / 0.8 V (deg) | at least 55 | 70.3 / 79.0 | 77.8 / 88.3 | 63.2 / 69.1 |
-| First full period after release (us) | at most 60 | 30.6 | 36.6 | 25.2 |
-| Supply current at 0.8 V (uA) | at most 300 | 215.6 | | |
-| Supply sensitivity (%/V, stretch) | ±0.5 | 0.135 | 0.165 | 0.124 |
-| Model against transistors (%) | at most 1 | not built | | |
+| Row | Limit | tt | ss_cold | ff_hot | Worst, schematic |
+|---|---|---|---|---|---|
+| f(0.8 V) / f(0.1 V) | 7 to 9 | 7.863 | 7.887 | 7.805 | 7.804 at ff_hot |
+| Linearity error (% FS) | at most 1.0 | 0.146 | 0.126 | 0.179 | 0.179 at ff_hot |
+| Frequency at 0.8 V (kHz) | 300 to 500 | 385.1 | 322.5 | 463.3 | 324.5 at ss_cold |
+| V-to-I offset, 30 samples at 0.1 and 0.8 V (mV) | ±6 | −2.27 to 1.35, σ 0.77 | | | −1.71 to 2.17, σ 0.92 |
+| Duty cycle at 0.8 V, 30 samples (%) | 45 to 55 | 49.75 to 50.49 | | | 49.70 to 50.43 |
+| Phase margin at 0.1 / 0.8 V (deg) | at least 55 | 69.9 / 78.0 | 77.4 / 87.1 | 63.0 / 68.3 | 65.3 at ff_hot, 0.1 V |
+| First full period after release (us) | at most 60 | 30.6 | 36.7 | 25.3 | 36.5 at ss_cold |
+| Supply current at 0.8 V (uA) | at most 300 | 215.6 | | | 215.6 at tt |
+| Supply sensitivity (%/V, stretch) | ±0.5 | 0.104 | 0.137 | 0.090 | 0.211 at ss_cold |
+| Model against transistors (%) | at most 1 | not built | | | |
 
-The transfer at tt from the same run:
+fout_core, the level-shifted copy that the counter reads, runs at the frequency of fout
+at every corner in the same run (385.09, 322.53 and 463.31 kHz) and reaches vdd_core,
+1.20, 1.08 and 1.32 V at tt, ss_cold and ff_hot (bench fullscale). At ss_cold,
+vdd_core is 1.08 V, where the level shifter's PMOS has the least drive.
+
+The offset samples draw other values on the extracted netlist than on the schematic,
+because extraction renames the devices that the seeds are drawn for; both sets of 30
+lie inside ±6 mV.
+
+The transfer at tt, extracted core, from the same run:
 
 | vin (V) | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 | 0.7 | 0.8 |
 |---|---|---|---|---|---|---|---|---|
-| f (kHz) | 49.07 | 97.69 | 146.08 | 194.31 | 242.38 | 290.31 | 338.12 | 385.80 |
-| Residual (kHz) | −0.567 | −0.040 | 0.258 | 0.384 | 0.360 | 0.199 | −0.091 | −0.502 |
+| f (kHz) | 48.98 | 97.51 | 145.81 | 193.94 | 241.92 | 289.77 | 337.49 | 385.09 |
+| Residual (kHz) | −0.563 | −0.040 | 0.256 | 0.381 | 0.357 | 0.198 | −0.090 | −0.499 |
 
-Block figures, also schematic, from `signoff sim` at the bench named:
+The two faults planted in the drawn blocks are caught in the same run: halving the
+NMOS charge mirror (charge_mirror_half) gives 215.6 kHz at ss_cold against the 300 kHz
+limit, and a 100 fF Miller capacitor (miller_100f) gives a phase margin of 11.6 degrees.
+Both rebuild the layout from the patched netlist first.
 
-| Figure | Value | Run |
+### Drawn blocks
+
+`signoff run signoff/vfc_vtoi.toml` and `signoff run signoff/vfc_cdc.toml` check each
+drawn block with the kit's DRC deck, Netgen LVS against its netlist, Magic extraction,
+and one row of the block's own at the three corners (these rows are the project's,
+not the specification's):
+
+| Block | Size | Devices | Wiring | DRC | LVS | Row: tt / ss_cold / ff_hot |
+|---|---|---|---|---|---|---|
+| vfc_vtoi | 111.2 x 103.5 um | 21 | 514.5 fF | no violation | match | v(sense) − v(vin) at 0.8 V: −0.031 / −0.043 / −0.015 mV (±6) |
+| vfc_cdc | 95.5 x 129.6 um | 32 | 181.5 fF | no violation | match | Ic/Id at 8 uA: 99.53 / 99.57 / 99.51 % (99 to 101) |
+
+The layout fault r0_strap, a patch to the layout script that straps one R0 segment
+with Metal1, fails LVS of vfc_vtoi in the same run (R0 reads L = 781.68 um in the
+netlist and 683.97 um in the layout). The project's own rule script,
+`python3 -m napvfc.rules build/gds/vfc_vtoi.gds build/gds/vfc_cdc.gds`, measures the
+substrate-tie distance of rule LU.b and the spacing beside wide metal on both layouts
+and finds no violation.
+
+![vfc_vtoi](doc/layout_vfc_vtoi.png) ![vfc_cdc](doc/layout_vfc_cdc.png)
+
+vfc_vtoi (left): the input pair and load of vfc_opamp as common-centroid rows with
+dummies, the follower, the Miller capacitor, and R0 as eight rppd segments between its
+dummies on the right. vfc_cdc (right): the PMOS and NMOS mirrors as common-centroid rows
+with dummies, the steering switches, and C0 as 2 x 2 MIM units. Each cell has a
+substrate guard ring, and every port, with sense and gate of vfc_vtoi, is labelled on
+metal in the top cell. `make layout-png` draws these pictures.
+
+### Crossings
+
+loop, comp_delay, vwc_delay, fullscale and startup were run once outside CI at four
+crossings of the corners (ff at 3.0 V and 125 C with bcs passives; ss at -40 C with bcs
+passives; ff at 125 C with wcs passives; ss at 3.0 V and 125 C with wcs passives), on
+the schematic and on the extracted core, with `make crossings`. Every row met there;
+`doc/crossings.rst` has the table. The extremes, extracted: 311.97 kHz at 0.8 V at the
+slow-hot crossing and 477.94 kHz at ss_cold_bcs, a phase margin of 62.7 degrees at
+ff_hot_low, a first period of 37.8 us and a loop delay of 13.1 ns at 8 uA at the
+slow-hot crossing.
+
+### Block figures
+
+From `signoff sim` at the bench named, on the netlists of this commit, with vfc_cdc
+extracted where the bench uses it:
+
+| Figure | Value | Bench |
 |---|---|---|
-| Loop delay at 0.8 mV/ns, top / bottom (ns) | 9.0 / 8.6 at tt, 10.7 / 9.9 at tt and 125 C, 7.8 / 7.6 at tt and -40 C, 9.7 / 8.8 at ff_hot, 10.2 / 8.7 at ss_cold | vwc_delay |
-| Comparator delay at 0.8 mV/ns, comp_n / comp_p (ns) | 5.5 / 4.6 at tt | comp_delay |
-| Comparator supply at rest, comp_n / comp_p (uA) | 63.9 / 62.6 at tt | comp_delay |
-| Phase margin, loop broken at the follower gate, 0.1 / 0.8 V (deg) | 66.9 / 78.4 at tt, 60.7 / 68.9 at ff_hot | loop_broken |
-| Frequency at 0.8 V at the slow-hot crossing (ss, 3.0 V, 125 C, wcs) (kHz) | 312.5 | fullscale --corner ss_cold --at temp=125 |
+| Loop delay at 8 uA, about 0.8 mV/ns, top / bottom (ns) | 9.0 / 8.5 at tt, 10.7 / 8.7 at ss_cold, 9.7 / 8.7 at ff_hot | vwc_delay (vfc_cdc extracted) |
+| Loop delay at 1 uA, top / bottom (ns) | 13.7 / 6.9 at tt | vwc_delay (vfc_cdc extracted) |
+| Comparator delay at 0.8 mV/ns, comp_n / comp_p (ns) | 5.5 / 4.6 at tt | comp_delay (schematic) |
+| Comparator supply at rest, comp_n / comp_p (uA) | 63.9 / 62.6 at tt | comp_delay (schematic) |
+| Phase margin, loop broken at the follower gate, 0.1 / 0.8 V (deg) | 68.7 / 79.4 at tt, 62.4 / 69.8 at ff_hot | loop_broken (schematic) |
 
-The vwc_delay figures at 125 C, -40 C and ss_cold come from runs with second-order
-gear. The tt and ff_hot points were run again with the configuration's backward Euler
-and gave the same delays to 0.1 ns.
-
-The closed-loop margin (row phase_margin) reads 3 to 4 degrees above the broken-loop
-one at 0.1 V, because the input pair's gate capacitance feeds vin into the sense node.
-Both exceed 55 degrees at every corner.
+loop_broken keeps its own copy of the follower and R0, so its figures describe the
+schematic only; the closed-loop margin of row phase_margin is measured on the extracted
+vfc_vtoi. The closed-loop margin reads above the broken-loop one at 0.1 V, because the
+input pair's gate capacitance feeds vin into the sense node.
 
 The converter benches integrate with backward Euler at a maximum step of 5 ns, because
 ngspice stalls with the kit's PSP models otherwise (see `doc/failures.rst`). The step
 was checked once against second-order gear at a 1 ns maximum step, on fullscale at tt
-run as a scratch bench over 150 us (schematic):
+run as a scratch bench over 150 us, on the schematic of an earlier commit that differs
+from this one only by estimated wire capacitances:
 
 | vin | Backward Euler, 5 ns | Gear, 1 ns | Difference |
 |---|---|---|---|
@@ -98,43 +159,63 @@ run as a scratch bench over 150 us (schematic):
 
 ## Using it
 
-The project needs ngspice, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3.11 with NumPy
-and pytest, and `signoff`, the project's sign-off tool. Only a last line of
-`SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every failing
-item is on the open list in `signoff/pending`.
+The project needs ngspice, KLayout with its Python module, Magic and Netgen (through
+`signoff`), the IHP SG13G2 PDK under `PDK_ROOT`, Python 3.11 with NumPy and pytest, and
+`signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from
+`signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is on the open
+list in `signoff/pending`.
 
 Install the measurement package and run the tests:
 
     make install
     make test
 
+Draw the layouts into `build/gds/` and, after a layout change, redraw the pictures in
+`doc/`:
+
+    make layout
+    make layout-png
+
 Simulate the converter at typical and print its transfer table:
 
     make transfer
 
-Run the whole sign-off, as CI does:
+Run the sign-off of the converter, as CI does (`signoff run` on the other two
+configurations signs off the drawn blocks):
 
     make signoff
 
-`.ci/run` installs what it uses, runs `make test`, runs `signoff run` on every
-configuration in `signoff/`, and prints `signoff/pending`.
+Run the crossings outside CI (about 11 minutes on 8 cores):
+
+    make crossings
+
+`.ci/run` installs what it uses, runs `make test`, draws the layouts, runs the rule
+script on both, runs `signoff run` on every configuration in `signoff/`, and prints
+`signoff/pending`.
 
 ## CPU time
 
-CPU time of one run of each bench at tt, single-threaded, from the sign-off run above:
+CPU time of one run of each bench at tt, single-threaded (`signoff sim CONFIG BENCH
+--corner tt -j 1`, timed with GNU time, vfc_vtoi and vfc_cdc extracted), and the number
+of runs that one `signoff run` makes of it:
 
-| Bench | CPU time |
-|---|---|
-| transfer (8 inputs) | 249 s |
-| fullscale | 64 s |
-| psens | 117 s |
-| startup | 44 s |
-| offset | under 1 s a sample |
-| loop, loop_broken | about 3 s |
-| vwc_delay | 45 s |
-| comp_delay | about 1 s |
+| Bench | CPU time of one run | Runs in a sign-off |
+|---|---|---|
+| transfer (8 inputs) | 229 s | 3 |
+| fullscale | 63 s | 33 (3 corners, 30 samples) |
+| psens | 119 s | 3 |
+| startup | 41 s | 3 |
+| offset | about 1 s | 60 (30 samples at 0.1 and 0.8 V) |
+| loop | 3 s for both inputs | 3 corners, both inputs |
+| vwc_delay | 110 s | not in a sign-off |
+| comp_delay | 2 s | not in a sign-off |
+| loop_broken | 2 s | not in a sign-off |
+| vtoi_error (signoff/vfc_vtoi.toml) | 2 s | 3 |
+| cdc_ratio (signoff/vfc_cdc.toml) | 3 s | 3 |
 
-A whole `signoff run` took 9 minutes of wall time on 8 cores and 55 CPU minutes.
+The times include the start of `signoff sim`, about 1 s. A whole
+`signoff run signoff/napvfc.toml` took 9 min 40 s of wall time on 8 cores and 57 CPU
+minutes, its two faults included; the two block configurations take 12 s and 7 s.
 
 ## Caveats
 
@@ -142,5 +223,6 @@ The process specification rates sg13_hv gates at 3.3 V at 27 C, while the conver
 runs up to 3.6 V with full-rail logic gates. No design change can avoid this within the
 supply range, and no lifetime figure is claimed.
 
-Every row is judged on the schematic. The layouts of vfc_vtoi and vfc_cdc, the model,
-the counter and its flow are not built yet; `signoff/pending` lists them.
+vfc_bias, vfc_comp_n, vfc_comp_p and vfc_buf are not drawn, so every row is judged with
+them from their netlists. The model, the counter and its flow are not built yet;
+`signoff/pending` lists them.
