@@ -24,11 +24,16 @@ clean:
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
+# The kit's PCell library writes its preprocessed modules under a fixed name in the
+# temporary folder, so each KLayout run gets a folder of its own: fault builds run
+# side by side.
+KLAYOUT_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r
+
 layout:
-	klayout -zz -r layout/build.py
+	$(KLAYOUT_RUN) layout/build.py; status=$$?; rm -rf "$$tmp"; exit $$status
 
 layout-png: layout
-	klayout -zz -r layout/snapshot.py
+	$(KLAYOUT_RUN) layout/snapshot.py; status=$$?; rm -rf "$$tmp"; exit $$status
 
 CROSSINGS := ff_hot_low,ss_cold_bcs,ff_hot_wcs,ss_hot_wcs
 CROSSING_BENCHES := loop comp_delay vwc_delay fullscale startup

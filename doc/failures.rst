@@ -94,3 +94,15 @@ KLayout's batch mode (klayout -zz -r) exits with status 0 when the script raises
 SystemExit, so `make layout` with an unknown block name printed nothing and passed.
 An exception of any other type gives status 1. The build and snapshot scripts now
 raise ValueError and FileNotFoundError.
+
+Fault builds raced in the kit's PCell library
+---------------------------------------------
+In the first CI run with the drawn core, the charge_mirror_half fault's ``make layout``
+stopped with "No such file or directory: '/tmp/via_stack_code_pre.py'" and then "the
+kit has no PCell pmosHV", so the fault counted as not caught; the same fault had been
+caught in the sign-off run before. The kit's PCell library writes each preprocessed
+module to a fixed name in the temporary folder, imports it and deletes it, and the two
+fault builds, each in its own copy of the project, ran KLayout at the same time. Six
+KLayout runs of the layout script started together reproduced it once. The Makefile now
+gives each KLayout run a temporary folder of its own (TMPDIR), and four ``make layout``
+runs started together all passed.
