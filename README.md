@@ -213,9 +213,12 @@ of runs that one `signoff run` makes of it:
 | vtoi_error (signoff/vfc_vtoi.toml) | 2 s | 3 |
 | cdc_ratio (signoff/vfc_cdc.toml) | 3 s | 3 |
 
-The times include the start of `signoff sim`, about 1 s. A whole
-`signoff run signoff/napvfc.toml` took 9 min 40 s of wall time on 8 cores and 57 CPU
+The times include the start of `signoff sim`, about 1 s. The sign-off run
+of the results above took 9 min 40 s of wall time on 8 cores and 57 CPU
 minutes, its two faults included; the two block configurations take 12 s and 7 s.
+`.ci/run` on a clean clone of commit 2874971, with an empty HOME, took 813 s of wall
+time on 8 cores and 59 CPU minutes, of which 12 min 6 s were the converter's rows and
+50 s its two faults, each with its layout rebuilt.
 
 ## Caveats
 
