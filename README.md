@@ -73,9 +73,9 @@ at every corner in the same run (385.09, 322.53 and 463.31 kHz) and reaches vdd_
 1.20, 1.08 and 1.32 V at tt, ss_cold and ff_hot (bench fullscale). At ss_cold,
 vdd_core is 1.08 V, where the level shifter's PMOS has the least drive.
 
-The offset samples draw other values on the extracted netlist than on the schematic,
-because extraction renames the devices that the seeds are drawn for; both sets of 30
-lie inside ±6 mV.
+The 30 offset samples differ between the two runs although the amplifier's transistors
+are the same. The tool renumbers the devices of an extracted netlist, which is the
+likely cause; it was not checked further. Both sets lie inside ±6 mV.
 
 The transfer at tt, extracted core, from the same run:
 
@@ -113,8 +113,8 @@ and finds no violation.
 vfc_vtoi (left): the input pair and load of vfc_opamp as common-centroid rows with
 dummies, the follower, the Miller capacitor, and R0 as eight rppd segments between its
 dummies on the right. vfc_cdc (right): the PMOS and NMOS mirrors as common-centroid rows
-with dummies, the steering switches, and C0 as 2 x 2 MIM units. Each cell has a
-substrate guard ring, and every port, with sense and gate of vfc_vtoi, is labelled on
+with dummies, the steering switches, and C0 as 2 x 2 MIM units. Tap rings enclose
+the transistor rows and each cell, and every port, with sense and gate of vfc_vtoi, is labelled on
 metal in the top cell. `make layout-png` draws these pictures.
 
 ### Crossings
@@ -143,7 +143,8 @@ extracted where the bench uses it:
 
 loop_broken keeps its own copy of the follower and R0, so its figures describe the
 schematic only; the closed-loop margin of row phase_margin is measured on the extracted
-vfc_vtoi. The closed-loop margin reads above the broken-loop one at 0.1 V, because the
+vfc_vtoi. On the schematic the closed-loop margin at 0.1 V reads 3 to 4 degrees above
+the broken-loop one (72.5 against 68.7 at tt, 65.3 against 62.4 at ff_hot), because the
 input pair's gate capacitance feeds vin into the sense node.
 
 The converter benches integrate with backward Euler at a maximum step of 5 ns, because
