@@ -27,13 +27,13 @@ export KLAYOUT_PATH
 # The kit's PCell library writes its preprocessed modules under a fixed name in the
 # temporary folder, so each KLayout run gets a folder of its own: fault builds run
 # side by side.
-KLAYOUT_RUN = tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r
+klayout_run = tmp=$$(mktemp -d) && { TMPDIR=$$tmp klayout -zz -r $(1); status=$$?; rm -rf "$$tmp"; exit $$status; }
 
 layout:
-	$(KLAYOUT_RUN) layout/build.py; status=$$?; rm -rf "$$tmp"; exit $$status
+	$(call klayout_run,layout/build.py)
 
 layout-png: layout
-	$(KLAYOUT_RUN) layout/snapshot.py; status=$$?; rm -rf "$$tmp"; exit $$status
+	$(call klayout_run,layout/snapshot.py)
 
 CROSSINGS := ff_hot_low,ss_cold_bcs,ff_hot_wcs,ss_hot_wcs
 CROSSING_BENCHES := loop comp_delay vwc_delay fullscale startup

@@ -16,8 +16,11 @@ LAYERS = {
     "NWell": (31, 0), "ThickGateOx": (44, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
-    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "MIM": (36, 0),
 }
+# The kit's PCell for each device model of the netlists, and the sizes it takes from them
+PCELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV", "rppd": "rppd", "cap_cmim": "cmim"}
+SIZE_KEYS = ("w", "l", "ng", "b")
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 
@@ -137,6 +140,16 @@ class Canvas:
                 raise RuntimeError(f"the kit has no PCell {kind}")
             self.cache[key] = cell
         return self.cache[key]
+
+    def device_cell(self, device, **override):
+        """The kit's PCell of a netlist device, at its sizes with any given override."""
+        params = {key: device.params[key] for key in SIZE_KEYS if key in device.params}
+        params.update(override)
+        return self.pcell(PCELLS[device.model], **params)
+
+    def extent(self, cell, layer):
+        """Bounding box of one layer in a cell, in um."""
+        return cell.dbbox_per_layer(self.layer(layer))
 
     def place(self, cell, x, y, rotation=0, mirror=False):
         trans = pya.DCplxTrans(1.0, rotation, mirror, x, y)

@@ -7,12 +7,10 @@ import pya
 import draw
 
 NAME = "vfc_cdc"
-PCELLS = {"sg13_hv_pmos": "pmosHV", "sg13_hv_nmos": "nmosHV", "cap_cmim": "cmim"}
 
 PMOS_MIRROR = ["XMP0", "XMP1", "XMP2"]
 NMOS_MIRROR = ["XMN0", "XMN1"]
 CAPACITOR = "XC0"
-MIM = (36, 0)
 ROWS = 2
 
 RING = 1.0
@@ -46,16 +44,6 @@ CONTACT_START, CONTACT_END = 0.26, 0.42
 PAD_START, PAD_END = 0.21, 0.47
 
 
-def mos_cell(canvas, device):
-    params = {key: device.params[key] for key in ("w", "l", "ng") if key in device.params}
-    return canvas.pcell(PCELLS[device.model], **params)
-
-
-def extent(canvas, cell, layer):
-    index = canvas.layout.layer(*MIM) if layer == "MIM" else canvas.layer(layer)
-    return cell.dbbox_per_layer(index)
-
-
 def grown(box, margin):
     return pya.DBox(box.left - margin, box.bottom - margin, box.right + margin, box.top + margin)
 
@@ -75,15 +63,15 @@ class Unit:
 
     def __init__(self, canvas, device, x, edge, side):
         self.side = side
-        cell = mos_cell(canvas, device)
-        activ = extent(canvas, cell, "Activ")
+        cell = canvas.device_cell(device)
+        activ = canvas.extent(cell, "Activ")
         if side > 0:
             trans = canvas.place(cell, x - activ.left, edge - activ.top)
         else:
             trans = canvas.place(cell, x - activ.left, edge + activ.bottom + activ.height(), mirror=True)
         self.activ = activ.transformed(trans)
         self.strips = canvas.shapes_of(cell, "Metal1", trans)
-        self.thick = extent(canvas, cell, "ThickGateOx").transformed(trans)
+        self.thick = canvas.extent(cell, "ThickGateOx").transformed(trans)
         drain, gate, source = device.nodes[:3]
         self.nets = [source if index % 2 == 0 else drain for index in range(len(self.strips))]
 
@@ -167,9 +155,9 @@ class Array:
             if device.nodes[2:] != [supply, supply]:
                 raise ValueError(f"{NAME}: mirror unit {device.name} must have source and body on {supply}")
         self.grid = centroid_grid(groups, ROWS)
-        cells = [mos_cell(canvas, device) for group in groups for device in group]
-        self.pitch = max(extent(canvas, cell, "Activ").width() for cell in cells) + UNIT_GAP
-        self.heights = [max(extent(canvas, mos_cell(canvas, device or self.template), "Activ").height()
+        cells = [canvas.device_cell(device) for group in groups for device in group]
+        self.pitch = max(canvas.extent(cell, "Activ").width() for cell in cells) + UNIT_GAP
+        self.heights = [max(canvas.extent(canvas.device_cell(device or self.template), "Activ").height()
                             for device in row) for row in self.grid]
         self.width = len(self.grid[0]) * self.pitch - UNIT_GAP
         self.drains = [sorted({device.nodes[0] for device in row if device}) for row in self.grid]
@@ -271,9 +259,9 @@ class Column:
                 raise ValueError(f"{NAME}: switch {device.name} must have one finger")
             if device.nodes[3] != supply:
                 raise ValueError(f"{NAME}: switch {device.name} has its body on {device.nodes[3]}")
-        self.cells = [mos_cell(canvas, device) for device in devices]
-        self.width = max(extent(canvas, cell, "Activ").width() for cell in self.cells)
-        self.height = sum(STUB_DEPTH + extent(canvas, cell, "Activ").height() + POLY_END + SWITCH_GAP
+        self.cells = [canvas.device_cell(device) for device in devices]
+        self.width = max(canvas.extent(cell, "Activ").width() for cell in self.cells)
+        self.height = sum(STUB_DEPTH + canvas.extent(cell, "Activ").height() + POLY_END + SWITCH_GAP
                           for cell in self.cells) + SWITCH_GAP
 
     def left_nets(self):
@@ -297,7 +285,7 @@ class Column:
         y = draw.snap(bottom + SWITCH_GAP + STUB_DEPTH)
         outlines = []
         for device, cell in zip(self.devices, self.cells):
-            height = extent(canvas, cell, "Activ").height()
+            height = canvas.extent(cell, "Activ").height()
             unit = Unit(canvas, device, x, draw.snap(y + height), 1)
             outlines.append(unit.outline)
             left_net, right_net = self.sides(device)
@@ -350,18 +338,18 @@ def draw_capacitors(canvas, caps, x_right, y_bottom):
     """MIM units in a square array above y_bottom, the top plate of the lower
     right one reaching x_right. Returns that top plate and the Metal5 extent."""
     columns = math.ceil(math.sqrt(len(caps)))
-    cells = [canvas.pcell("cmim", w=cap.params["w"], l=cap.params["l"]) for cap in caps]
-    pitch_x = max(extent(canvas, cell, "MIM").width() for cell in cells) + MIM_GAP
-    pitch_y = max(extent(canvas, cell, "MIM").height() for cell in cells) + MIM_GAP
+    cells = [canvas.device_cell(cap) for cap in caps]
+    pitch_x = max(canvas.extent(cell, "MIM").width() for cell in cells) + MIM_GAP
+    pitch_y = max(canvas.extent(cell, "MIM").height() for cell in cells) + MIM_GAP
     last = min(columns, len(caps)) - 1
-    x0 = draw.snap(x_right + TOP_PLATE_INSET - extent(canvas, cells[last], "MIM").width() - last * pitch_x)
+    x0 = draw.snap(x_right + TOP_PLATE_INSET - canvas.extent(cells[last], "MIM").width() - last * pitch_x)
     y0 = draw.snap(y_bottom + MIM_ENCLOSURE)
     plates, bottoms = {}, []
     for index, cell in enumerate(cells):
         column, row = index % columns, index // columns
         trans = canvas.place(cell, draw.snap(x0 + column * pitch_x), draw.snap(y0 + row * pitch_y))
-        plates[column, row] = extent(canvas, cell, "TopMetal1").transformed(trans)
-        bottoms.append(extent(canvas, cell, "Metal5").transformed(trans))
+        plates[column, row] = canvas.extent(cell, "TopMetal1").transformed(trans)
+        bottoms.append(canvas.extent(cell, "Metal5").transformed(trans))
 
     # Merge the bottom plates
     bottom = bound(bottoms)

@@ -5,8 +5,6 @@ from collections import Counter
 
 import draw
 
-PCELLS = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV", "rppd": "rppd", "cap_cmim": "cmim"}
-
 RING = 1.0
 MARGIN = 1.2
 GAP = 0.6
@@ -32,22 +30,12 @@ def size(value):
     return f"{value:g}u"
 
 
-def pcell(canvas, device, **override):
-    params = {key: device.params[key] for key in ("w", "l", "ng", "b") if key in device.params}
-    params.update(override)
-    return canvas.pcell(PCELLS[device.model], **params)
-
-
-def extent(canvas, cell, layer):
-    return cell.dbbox_per_layer(canvas.layer(layer))
-
-
 class Part:
     """One transistor PCell of a row, with the nets of its strips (source first) and gates."""
 
     def __init__(self, canvas, cell, source, drain, gate):
         self.cell = cell
-        self.activ = extent(canvas, cell, "Activ")
+        self.activ = canvas.extent(cell, "Activ")
         strips = len(canvas.shapes_of(cell, "Metal1", draw.pya.DCplxTrans()))
         self.strip_nets = [source if index % 2 == 0 else drain for index in range(strips)]
         self.gate = gate
@@ -63,18 +51,18 @@ def finger(device):
 
 def unit_part(canvas, device):
     """One finger of a device as a PCell of its own."""
-    cell = pcell(canvas, device, w=size(finger(device)[0]), ng="1")
+    cell = canvas.device_cell(device, w=size(finger(device)[0]), ng="1")
     drain, gate, source = device.nodes[:3]
     return Part(canvas, cell, source, drain, gate)
 
 
 def whole_part(canvas, device):
     drain, gate, source = device.nodes[:3]
-    return Part(canvas, pcell(canvas, device), source, drain, gate)
+    return Part(canvas, canvas.device_cell(device), source, drain, gate)
 
 
 def dummy_part(canvas, device, rail):
-    cell = pcell(canvas, device, w=size(finger(device)[0]), ng="1")
+    cell = canvas.device_cell(device, w=size(finger(device)[0]), ng="1")
     return Part(canvas, cell, rail, rail, rail)
 
 
@@ -209,8 +197,8 @@ class Row:
         oxide = draw.pya.DBox()
         implant = draw.pya.DBox()
         for part, trans in self.boxes:
-            oxide += extent(canvas, part.cell, "ThickGateOx").transformed(trans)
-            implant += extent(canvas, part.cell, "pSD").transformed(trans)
+            oxide += canvas.extent(part.cell, "ThickGateOx").transformed(trans)
+            implant += canvas.extent(part.cell, "pSD").transformed(trans)
         low = self.base - POLY_DROP
         canvas.box("ThickGateOx", oxide.left, min(oxide.bottom, low - OXIDE_OVER_POLY), oxide.right, oxide.top)
         if pmos:
@@ -323,9 +311,9 @@ def draw_block():
         raise ValueError("vfc_vtoi: Rz does not meet the Miller capacitor's top plate")
     nulling_net = nulling.nodes[1] if nulling.nodes[0] == top_net else nulling.nodes[0]
 
-    nulling_cell = pcell(canvas, nulling)
-    miller_cell = pcell(canvas, miller)
-    segment_cells = [pcell(canvas, segment) for segment in r0_row]
+    nulling_cell = canvas.device_cell(nulling)
+    miller_cell = canvas.device_cell(miller)
+    segment_cells = [canvas.device_cell(segment) for segment in r0_row]
     miller_box = miller_cell.dbbox()
     segment_boxes = [cell.dbbox() for cell in segment_cells]
 

@@ -36,10 +36,10 @@ def read_run(bench, path, columns):
     return table
 
 
-def falling_after_release(table):
-    """Falling edges of fout after rst_n is released, with the release time."""
+def falling_after_release(table, column=FOUT, name="fout"):
+    """Falling edges of an output after rst_n is released, with the release time."""
     release = release_time(table["time"], table[RESET_N])
-    falling = edges(table["time"], table[FOUT], "falling", name="fout")
+    falling = edges(table["time"], table[column], "falling", name=name)
     return edges_after(falling, release), release
 
 
@@ -56,8 +56,7 @@ def measure_fullscale(folder):
     idd = average_current(time, table[SUPPLY_CURRENT], start, stop)
 
     # Check the level-shifted copy over its own periods 2 to 4
-    release = release_time(time, table[RESET_N])
-    core_falling = edges_after(edges(time, table[FOUT_CORE], "falling", name="fout_core"), release)
+    core_falling, _ = falling_after_release(table, FOUT_CORE, "fout_core")
     core_start, core_stop = period_window(core_falling, 2, 4)
     f_core = frequency(core_falling, 2, 4)
     core_high = high_level(time, table[FOUT_CORE], core_start, core_stop, name="fout_core")
