@@ -172,7 +172,7 @@ def test_high_level_is_lowest_plateau(levels):
     values = [0.0]
     for level in levels:
         values += [0.0, level, level, level - 0.05, level - 0.05, 0.0]
-    values = np.array(values[:1] + values[1:] + [0.0])[:time.size]
+    values = np.array(values + [0.0])
     assert high_level(time, values, 0.5 * US, 6.5 * US) == pytest.approx(min(levels), abs=0.03)
     assert high_level(time, values, 2.5 * US, 4.5 * US) == pytest.approx(levels[1], abs=0.03)
 
