@@ -1,19 +1,33 @@
 Error budget
 ============
 
-The converter's frequency is
+The converter's period is the sum of a charge and a discharge ramp across the window,
+each lengthened by the time that the loop adds at its reversal:
 
 .. math::
 
-   f = \frac{1}{2\,C_{eff}\,\Delta V / (K\,I) + 4\,t_d}, \qquad I = \frac{v_{in} - V_{os}}{R_0}
+   T = C_{eff}\,\Delta V \left(\frac{1}{I_c} + \frac{1}{I_d}\right) + a_{up} + a_{down},
+   \qquad f = \frac{1}{T}
+
+.. math::
+
+   I_c = K_c\,I, \qquad I_d = K_d\,I, \qquad I = \frac{G\,(v_{in} - V_{os})}{R_0}
 
 with :math:`\Delta V = V_H - V_L = 1.0` V, :math:`C_{eff}` the capacitance on vc
-(C0 of 10 pF plus about 1%), :math:`K` the ratio of capacitor current to resistor
-current and :math:`t_d` the loop delay from a threshold crossing to the current
-reversal. Only terms that change with :math:`I` bend the line. A constant offset
-moves the zero, and a constant charge per reversal or a constant ratio changes the
-gain. The budget below shares the 1.0% of full scale among the terms that bend it,
-and sizes the blocks from that share.
+(C0 of 10 pF plus about 1%), :math:`K_c` and :math:`K_d` the ratios of the charge and
+discharge currents to the resistor current :math:`I`, :math:`G` and :math:`V_{os}`
+the gain and offset of the V-to-I converter, and :math:`R_0` the resistor at its
+own voltage. :math:`a_{up}` is the time added at the top reversal and
+:math:`a_{down}` at the bottom one. Each holds about :math:`2\,t_d`, where
+:math:`t_d` is the loop delay from a threshold crossing to the current reversal,
+because the ramp runs on for :math:`t_d` past the threshold and needs as long again
+to come back. With :math:`K_c = K_d = K`, the two intercepts together are the
+:math:`4\,t_d` of the budget below. The model in ``napvfc/model.py`` uses these names.
+
+Only terms that change with :math:`I` bend the line. A constant offset moves the
+zero, and a constant charge per reversal or a constant ratio changes the gain. The
+budget below shares the 1.0% of full scale among the terms that bend it, and sizes
+the blocks from that share.
 
 Linearity
 ---------
