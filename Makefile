@@ -43,3 +43,47 @@ crossings: layout
 		--out build/crossings
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 		--schematic --out build/crossings_schematic
+
+# Datasheet plots and the longer transistor sweeps, outside CI
+RUN ?= build/signoff/napvfc
+PLOTS ?=
+PLOT_OPTIONS ?=
+SWEEP_TEMPERATURES := -40,0,27,85,125
+SWEEP_SUPPLIES := 3.0,3.15,3.3,3.45,3.6
+
+.PHONY: plots sweep-supply-temp transfer15
+
+plots:
+	$(PYTHON) doc/plots.py $(PLOTS) --run $(RUN) --temperature build/sweep_temperature \
+		--supply build/sweep_supply $(PLOT_OPTIONS)
+
+sweep-supply-temp:
+	signoff sim $(CONFIG) fullscale --corner tt --samples 0 --at temp=$(SWEEP_TEMPERATURES) \
+		-j 2 --out build/sweep_temperature
+	signoff sim $(CONFIG) fullscale --corner tt --samples 0 --at vdd=$(SWEEP_SUPPLIES) \
+		-j 2 --out build/sweep_supply
+
+transfer15:
+	signoff sim bench/transfer15.toml transfer15 --corner tt,ss_cold,ff_hot -j 2 \
+		--out build/sweep_transfer15
+	cat build/sweep_transfer15/spec/transfer15/*/transfer_table.txt
+
+# Counter logic: testbench and stock OpenROAD flow
+COUNTER_BENCH_DIR = $(or $(SIGNOFF_DIR),build/counter_bench)
+COUNTER_FLOW_DIR = $(or $(SIGNOFF_DIR),build/counter_flow)
+
+.PHONY: counter-bench counter-flow
+
+counter-bench:
+	mkdir -p $(COUNTER_BENCH_DIR)
+	iverilog -g2012 -o $(COUNTER_BENCH_DIR)/vfc_counter_tb.vvp rtl/vfc_counter.sv \
+		bench/vfc_counter_tb.sv
+	cd $(COUNTER_BENCH_DIR) && vvp -n -l bench.log vfc_counter_tb.vvp
+	@for figure in failures unknown_outputs; do \
+		grep -Eq "^$$figure = [0-9]+$$" $(COUNTER_BENCH_DIR)/bench.log || \
+			{ echo "counter-bench: no $$figure figure in the log"; exit 1; }; \
+	done
+
+counter-flow:
+	mkdir -p $(COUNTER_FLOW_DIR)
+	$(PYTHON) flow/run_flow.py $(COUNTER_FLOW_DIR)
