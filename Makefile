@@ -66,7 +66,9 @@ sweep-supply-temp:
 transfer15:
 	signoff sim bench/transfer15.toml transfer15 --corner tt,ss_cold,ff_hot -j 2 \
 		--out build/sweep_transfer15
-	cat build/sweep_transfer15/spec/transfer15/*/transfer_table.txt
+	for corner in tt ss_cold ff_hot; do \
+		echo "$$corner"; cat build/sweep_transfer15/spec/transfer15/$$corner/transfer_table.txt; \
+	done
 
 # Counter logic: testbench and stock OpenROAD flow
 COUNTER_BENCH_DIR = $(or $(SIGNOFF_DIR),build/counter_bench)

@@ -4,6 +4,7 @@ import argparse
 import os
 import re
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -21,7 +22,7 @@ SUPPLY_CURRENT = "i(vdd)"
 SUPPLY = "v(vdd)"
 INPUT = "v(vin)"
 
-TRANSFER_POINTS = 8
+TRANSFER_POINTS = {"transfer": 8, "transfer15": 15}
 TRANSFER_FILE = re.compile(r"transfer_(\d+)\.txt")
 TRANSFER_TABLE = "transfer_table.txt"
 
@@ -75,28 +76,28 @@ def measure_startup(folder):
     return [("first_period_us", (stop - release) * 1e6)]
 
 
-def transfer_files(folder):
-    """The transfer bench's files, in the order of their numbers."""
+def transfer_files(folder, points):
+    """A transfer bench's files, in the order of their numbers."""
     numbered = {}
     for path in folder.glob("transfer_*.txt"):
         match = TRANSFER_FILE.fullmatch(path.name)
         if match:
             numbered[int(match.group(1))] = path
-    expected = list(range(1, TRANSFER_POINTS + 1))
+    expected = list(range(1, points + 1))
     if sorted(numbered) != expected:
         found = ", ".join(numbered[number].name for number in sorted(numbered)) or "none"
         raise MeasurementError(
-            f"transfer_1.txt to transfer_{TRANSFER_POINTS}.txt expected in {folder}, found {found}")
+            f"transfer_1.txt to transfer_{points}.txt expected in {folder}, found {found}")
     return [numbered[number] for number in expected]
 
 
-def measure_transfer(folder):
-    paths = transfer_files(folder)
+def measure_transfer(folder, bench="transfer"):
+    paths = transfer_files(folder, TRANSFER_POINTS[bench])
 
     # Measure each input point on periods 2 and 3
     inputs, frequencies = [], []
     for path in paths:
-        table = read_run("transfer", path, [FOUT, RESET_N, INPUT])
+        table = read_run(bench, path, [FOUT, RESET_N, INPUT])
         falling, _ = falling_after_release(table)
         inputs.append(time_average(table["time"], table[INPUT]))
         frequencies.append(frequency(falling, 2, 3))
@@ -150,6 +151,7 @@ BENCHES = {
     "psens": measure_psens,
     "startup": measure_startup,
     "transfer": measure_transfer,
+    "transfer15": partial(measure_transfer, bench="transfer15"),
 }
 
 

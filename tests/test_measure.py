@@ -59,7 +59,7 @@ def edit_column(path, column, change):
 
 # Figures of the synthetic cases
 
-@pytest.mark.parametrize("bench", ["fullscale", "startup", "transfer", "psens"])
+@pytest.mark.parametrize("bench", ["fullscale", "startup", "transfer", "transfer15", "psens"])
 def test_bench_figures(tmp_path, bench):
     folder = copy_case(tmp_path, bench)
     result = run(bench, folder)
@@ -80,6 +80,16 @@ def test_transfer_table(tmp_path):
     assert lines[0].split() == ["vin_v", "f_khz", "residual_khz"]
     table = np.array([line.split() for line in lines[1:]], dtype=float)
     np.testing.assert_allclose(table[:, 0], np.linspace(0.1, 0.8, 8))
+    assert abs(table[:, 2].sum()) < 1e-3
+
+
+def test_transfer15_table(tmp_path):
+    folder = copy_case(tmp_path, "transfer15")
+    assert_passes(run("transfer15", folder))
+
+    lines = (folder / "transfer_table.txt").read_text().splitlines()
+    table = np.array([line.split() for line in lines[1:]], dtype=float)
+    np.testing.assert_allclose(table[:, 0], np.linspace(0.1, 0.8, 15))
     assert abs(table[:, 2].sum()) < 1e-3
 
 
@@ -105,7 +115,7 @@ def test_unknown_bench_fails(tmp_path):
     assert result.returncode != 0 and result.stdout == ""
 
 
-@pytest.mark.parametrize("bench", ["fullscale", "startup", "transfer", "psens"])
+@pytest.mark.parametrize("bench", ["fullscale", "startup", "transfer", "transfer15", "psens"])
 def test_missing_file_fails(tmp_path, bench):
     assert_fails(run(bench, tmp_path), "txt")
 
@@ -162,6 +172,23 @@ def test_transfer_with_seven_files_fails(tmp_path):
 def test_transfer_with_nine_files_fails(tmp_path):
     folder = copy_case(tmp_path, "transfer")
     shutil.copy(folder / "transfer_8.txt", folder / "transfer_9.txt")
+    assert_fails(run("transfer", folder), "transfer_1.txt to transfer_8.txt expected")
+
+
+def test_transfer15_with_fourteen_files_fails(tmp_path):
+    folder = copy_case(tmp_path, "transfer15")
+    (folder / "transfer_9.txt").unlink()
+    assert_fails(run("transfer15", folder), "transfer_1.txt to transfer_15.txt expected")
+    assert not (folder / "transfer_table.txt").exists()
+
+
+def test_eight_points_as_transfer15_fail(tmp_path):
+    folder = copy_case(tmp_path, "transfer")
+    assert_fails(run("transfer15", folder), "transfer_1.txt to transfer_15.txt expected")
+
+
+def test_fifteen_points_as_transfer_fail(tmp_path):
+    folder = copy_case(tmp_path, "transfer15")
     assert_fails(run("transfer", folder), "transfer_1.txt to transfer_8.txt expected")
 
 

@@ -1,0 +1,299 @@
+Transistor sweeps
+=================
+
+The converter's output frequency is linear in vin, with a slope set by R0, C0 and the
+1.0 V window. The sign-off rows judge that line at eight inputs and the 0.8 V frequency
+at three corners. The sweeps below look between and beyond those points: the transfer
+at 15 inputs, and the 0.8 V frequency across the temperature and supply ranges. They
+are run outside CI, on the transistor netlists, with vfc_vtoi and vfc_cdc extracted
+from their layouts (Magic, capacitance only) and vfc_bias, vfc_comp_n, vfc_comp_p and
+vfc_buf from their netlists, as in the sign-off run. The layouts must be built first
+(``make layout``).
+
+Transfer at 15 inputs
+---------------------
+
+``bench/transfer15.spice`` is the transfer testbench with the input stepped from 0.1 to
+0.8 V in 50 mV steps, each run lasting as long as in the transfer bench at the same
+input. ``bench/transfer15.toml`` includes the sign-off configuration and adds the bench,
+so the corners and cells are those of the sign-off run. Run it at the three corners
+with::
+
+    make transfer15
+
+which calls
+``signoff sim bench/transfer15.toml transfer15 --corner tt,ss_cold,ff_hot -j 2 --out build/sweep_transfer15``
+and prints each corner's ``transfer_table.txt``. The post script,
+``python3 -m napvfc.measure transfer15``, reads exactly 15 files (``transfer_1.txt`` to
+``transfer_15.txt``), takes the frequency of periods 2 and 3 after reset release, and
+fits one least-squares line through all 15 points. A residual is the distance of a
+point above that line, and the linearity error is the largest residual in % of the
+frequency at 0.8 V.
+
+The three runs took 18 min 41 s of wall time on 2 cores, between 8 and 10.5 min for
+each corner. Every run finished and every point was measured:
+
+.. list-table:: Frequency (kHz) and residual (% FS), extracted core
+   :header-rows: 1
+
+   * - vin (V)
+     - tt
+     - Residual
+     - ss_cold
+     - Residual
+     - ff_hot
+     - Residual
+   * - 0.10
+     - 48.98
+     - -0.161
+     - 40.90
+     - -0.138
+     - 59.36
+     - -0.197
+   * - 0.15
+     - 73.28
+     - -0.083
+     - 61.22
+     - -0.072
+     - 88.67
+     - -0.097
+   * - 0.20
+     - 97.51
+     - -0.024
+     - 81.50
+     - -0.021
+     - 117.85
+     - -0.024
+   * - 0.25
+     - 121.68
+     - 0.021
+     - 101.73
+     - 0.018
+     - 146.93
+     - 0.029
+   * - 0.30
+     - 145.81
+     - 0.054
+     - 121.94
+     - 0.046
+     - 175.95
+     - 0.066
+   * - 0.35
+     - 169.89
+     - 0.075
+     - 142.11
+     - 0.065
+     - 204.90
+     - 0.090
+   * - 0.40
+     - 193.94
+     - 0.087
+     - 162.26
+     - 0.075
+     - 233.80
+     - 0.102
+   * - 0.45
+     - 217.95
+     - 0.089
+     - 182.37
+     - 0.077
+     - 262.65
+     - 0.103
+   * - 0.50
+     - 241.92
+     - 0.082
+     - 202.47
+     - 0.070
+     - 291.45
+     - 0.094
+   * - 0.55
+     - 265.86
+     - 0.065
+     - 222.53
+     - 0.056
+     - 320.20
+     - 0.075
+   * - 0.60
+     - 289.77
+     - 0.041
+     - 242.58
+     - 0.035
+     - 348.91
+     - 0.047
+   * - 0.65
+     - 313.65
+     - 0.008
+     - 262.60
+     - 0.007
+     - 377.57
+     - 0.008
+   * - 0.70
+     - 337.49
+     - -0.033
+     - 282.60
+     - -0.029
+     - 406.20
+     - -0.039
+   * - 0.75
+     - 361.30
+     - -0.082
+     - 302.57
+     - -0.071
+     - 434.77
+     - -0.096
+   * - 0.80
+     - 385.09
+     - -0.138
+     - 322.53
+     - -0.119
+     - 463.31
+     - -0.162
+   * - Linearity (% FS)
+     -
+     - 0.161
+     -
+     - 0.138
+     -
+     - 0.197
+
+The eight inputs shared with the transfer bench give the same frequencies to the last
+printed digit, because the deck runs each input exactly as the transfer bench does. The
+linearity error reads higher than the eight-point figure of the sign-off row (0.161
+against 0.146 % FS at tt, 0.138 against 0.126 at ss_cold, 0.197 against 0.179 at
+ff_hot). The residuals follow one smooth bow, highest near 0.45 V, with no point off
+the curve, and the extra inputs in the middle pull the line up there, so both ends lie
+further below it. Every corner stays well inside the 1.0 % FS limit and the 0.5 % FS
+stretch goal.
+
+Frequency against temperature and supply
+----------------------------------------
+
+The fullscale bench at tt, with vin at 0.8 V, was swept over temperature at 3.3 V and
+over supply at 27 C with ``signoff sim``'s ``--at`` option. Both sweeps run with::
+
+    make sweep-supply-temp
+
+which calls, one after the other::
+
+    signoff sim signoff/napvfc.toml fullscale --corner tt --samples 0 --at temp=-40,0,27,85,125 -j 2 --out build/sweep_temperature
+    signoff sim signoff/napvfc.toml fullscale --corner tt --samples 0 --at vdd=3.0,3.15,3.3,3.45,3.6 -j 2 --out build/sweep_supply
+
+``--samples 0`` leaves out the duty-cycle row's 30 mismatch samples, so each sweep makes
+five runs, about 4 minutes of wall time on 2 cores. The runs use the typical models
+without mismatch. vdd_core stays at 1.2 V in both sweeps. Each sweep folder's
+``spec/values.csv`` holds the frequency and supply-current rows, one line for each
+value of the sweep (``tt temp=-40.0``, ``tt vdd=3.0`` and so on).
+
+.. list-table:: Temperature at 3.3 V, tt, extracted core
+   :header-rows: 1
+
+   * - Temperature (C)
+     - -40
+     - 0
+     - 27
+     - 85
+     - 125
+   * - Frequency at 0.8 V (kHz)
+     - 389.46
+     - 387.00
+     - 385.09
+     - 380.32
+     - 376.55
+   * - Duty cycle (%)
+     - 50.08
+     - 50.07
+     - 50.07
+     - 50.07
+     - 50.06
+   * - Supply current (uA)
+     - 217.7
+     - 216.4
+     - 215.6
+     - 214.1
+     - 213.2
+
+.. list-table:: Supply at 27 C, tt, extracted core
+   :header-rows: 1
+
+   * - Supply (V)
+     - 3.0
+     - 3.15
+     - 3.3
+     - 3.45
+     - 3.6
+   * - Frequency at 0.8 V (kHz)
+     - 384.95
+     - 385.03
+     - 385.09
+     - 385.14
+     - 385.20
+   * - Duty cycle (%)
+     - 50.09
+     - 50.08
+     - 50.07
+     - 50.06
+     - 50.05
+   * - Supply current (uA)
+     - 211.2
+     - 213.4
+     - 215.6
+     - 217.9
+     - 220.2
+
+The frequency falls by 3.4 % from -40 to 125 C, and faster when hot: -0.016 %/C between
+-40 and 0 C, -0.025 %/C between 85 and 125 C, and a fitted slope of -0.021 %/C. Across the supply range it rises by 0.06 %, a fitted slope of 0.103 %/V,
+which agrees with the supply_sensitivity row (0.104 %/V at tt, from 3.0 and 3.6 V
+alone). fout_core follows fout at every point, and its high level stays at 1.20 V.
+
+Plots
+-----
+
+``doc/plots.py`` draws the datasheet plots as PNGs in ``doc/``. It needs matplotlib,
+which you can install with ``python3 -m pip install -e ".[plots]"``. Run it with::
+
+    make plots
+
+It reads the sign-off run folder ``build/signoff/napvfc`` (give another one with
+``make plots RUN=folder``, for example the ``--out`` folder of a ``signoff sim`` run)
+and the two sweep folders above, and prints each file that it reads. Name some plots
+with ``PLOTS``, for example ``make plots PLOTS="offset duty"``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Plot
+     - Source
+   * - ``transfer.png``
+     - Transfer at tt, ss_cold and ff_hot, with the residuals from each corner's
+       best-fit line in % FS
+     - ``spec/transfer/CORNER/transfer_table.txt`` of the run folder
+   * - ``f_temperature.png``
+     - Frequency at 0.8 V against temperature, tt at 3.3 V
+     - ``build/sweep_temperature/spec/values.csv``, row f_fullscale
+   * - ``f_supply.png``
+     - Frequency at 0.8 V against supply, tt at 27 C
+     - ``build/sweep_supply/spec/values.csv``, row f_fullscale
+   * - ``offset_histogram.png``
+     - V-to-I offset, 30 samples at 0.1 and at 0.8 V, with the ±6 mV limits
+     - row vtoi_offset of the run folder's ``spec/values.csv``
+   * - ``duty_histogram.png``
+     - Duty cycle at 0.8 V, 30 samples
+     - row duty_cycle of the run folder's ``spec/values.csv``
+
+Each plot's title says whether the runs used the extracted core or the schematic,
+which the generator reads from the cell headers of every run's ``cells.spice``, and a
+line at the bottom names the source folder. The committed PNGs were drawn from
+``signoff sim signoff/napvfc.toml transfer fullscale offset -j 2 --out build/plots_run``
+(29 min of wall time on 2 cores), which writes the same files as the sign-off run.
+
+When the run folder holds the model bench's results (``spec/model/CORNER/model_sweep.csv``,
+the model in 1 mV steps), the transfer plot adds the model as a dashed curve at each
+corner, and its distance from the transistors' best-fit line in the lower panel.
+``make plots PLOT_OPTIONS=--model`` requires the model. Then a missing or malformed
+sweep file stops the generator.
+
+The generator reads every input before it draws, and stops with a message and a
+non-zero exit status on a missing folder or file, a wrong header, a field that is not a
+finite number, a sample count other than the row's, or a mix of extracted and schematic
+runs. No PNG is written then.
