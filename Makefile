@@ -89,3 +89,10 @@ counter-bench:
 counter-flow:
 	mkdir -p $(COUNTER_FLOW_DIR)
 	$(PYTHON) flow/run_flow.py $(COUNTER_FLOW_DIR)
+
+# Model sweep in 1 mV steps at the three corners
+.PHONY: model-sweep
+
+model-sweep:
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/sweep_model
+	grep -H "linearity" build/sweep_model/spec/model/*/command.log

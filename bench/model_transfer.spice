@@ -8,14 +8,17 @@
 
 .include harness.spice
 
+* full-scale period, which the model bench sets from the model's own figure
+.param full_scale_period=2.6u
+.csparam period_fs = {full_scale_period}
+
 Vdd vdd 0 {vdd}
 Vcore vdd_core 0 {vdd_core}
 Vin vin 0 0.1
 Vrst rst_n 0 pulse(0 {vdd} 2u 10n 10n 1 2)
 
 * step the input from 0.1 to 0.8 V
-* each run lasts to falling edge 3 after release (2.5 nominal periods) with 30%
-* of margin for a slow corner
+* each run lasts to falling edge 3 after release (2.5 periods) with 30% of margin
 .control
 set num_threads=1
 set wr_singlescale
@@ -24,7 +27,7 @@ save v(fout) v(rst_n) v(vin)
 let index = 1
 foreach level 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8
   alter vin dc = $level
-  let stop = 2u + 1.3 * 2.5 * 2.6u * 0.8 / $level
+  let stop = 2u + 1.3 * 2.5 * period_fs * 0.8 / $level
   tran 2n $&stop 0 5n
   set file = transfer_{$&index}.txt
   wrdata $file v(fout) v(rst_n) v(vin)

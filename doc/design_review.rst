@@ -34,8 +34,7 @@ The last column names the row, bench or fault of this project that covers it.
      - high
      - Ceff and the time added per reversal are fitted from vfc_cdc driving vfc_vwc
        on the real vc net at three currents
-     - not built yet: row model_agreement is on the pending list; the bench
-       vwc_delay measures the loop delay on the real vc net
+     - row model_agreement at every corner, from the command bench model
    * - The delay budget was set at the slow corner, while the bend grows with
        :math:`t_d f` and is largest at ff_hot (20 ns there bends the line by 0.41%)
      - medium
@@ -47,8 +46,8 @@ The last column names the row, bench or fault of this project that covers it.
      - medium
      - cycle-exact reference, directed fin edges near each boundary, detection armed
        after two samples, first window never valid
-     - not built yet: the counter, its bench and the logic fault are on the pending
-       list
+     - rows counter_bench and counter_reset (bench counter), and the fault
+       counter_sync_first_stage
    * - The CI time had no time-step basis: 0.1 V at ss_cold simulated at 1 ns steps
        takes 91,000 points
      - medium
@@ -102,7 +101,8 @@ comparators with their threshold stages).
        0.2 mV, and vwc_delay counts that offset as negative delay at low current
      - low
      - comments corrected; the offset narrows the window and changes gain only
-     - bench vwc_delay; the model's fit against 1/I, not built yet
+     - bench vwc_delay; the model's fit of each half period against 1/Ic and 1/Id,
+       row model_agreement
    * - The backward-Euler step check was made on a netlist that has since changed
      - low
      - check repeated on the final netlist
@@ -120,9 +120,8 @@ Review of the layout and model plan
 
 The layout section, the model section and the work that follows the first cut were
 read once more against the sign-off tool's rules, the kit and the netlists as built, by
-one reader with no part in them and with no simulation run. Findings 11, 14 and 15 of
-that reading concern the model and the counter and are taken up with them; the two below
-concern the drawn blocks.
+one reader with no part in them and with no simulation run. The first two findings
+below concern the drawn blocks, the last three the model and the counter.
 
 .. list-table::
    :header-rows: 1
@@ -151,6 +150,34 @@ concern the drawn blocks.
        common-centroid row with dummies
      - all three fault entries: charge_mirror_half and miller_100f in
        ``signoff/napvfc.toml``, r0_strap in ``signoff/vfc_vtoi.toml``
+   * - The model counts the loop delay twice: a half period fitted as
+       :math:`C_{eff}\Delta V/I + t_d` has an intercept of about :math:`2 t_d`, and
+       :math:`f = 1/(2 C_{eff}\Delta V/(K I) + 4 t_d)` with that fitted value adds
+       about 35 ns at 0.8 V and tt, so the model reads 1.2 to 1.7% low
+     - high
+     - :math:`T = C_{eff}\Delta V (1/I_c + 1/I_d) + a_{up} + a_{down}` with the fitted
+       intercepts and no separate delay term; the comparator delay of bench vwc_delay
+       is a cross-check only
+     - row model_agreement; test_delay_counted_once in tests/test_model.py, built
+       from the vwc_delay figures at tt
+   * - The model bench can simulate the schematic on its transistor side: a command's
+       decks keep their .include lines, napvfc.spice includes the schematic vfc_vtoi
+       and vfc_cdc, and ngspice keeps the first definition of a subcircuit
+     - medium
+     - every deck of the model bench takes the listed cells from the corner's netlist
+       alone, takes napvfc, vfc_vwc and the harness without their .include lines,
+       refuses a subcircuit defined twice, and fails on ngspice's redefinition warning
+     - bench model; test_expand_drops_listed_cells_and_inlines_levels_above and
+       test_prepare_refuses_a_second_definition in tests/test_model.py
+   * - The logic fault can pass edges placed half a cycle either side of a gate
+       boundary: taking the first synchroniser stage moves detection by one clk, and
+       random edges hit the one-cycle slot in only 0.1 to 1% of windows
+     - medium
+     - directed fin edges at every half-cycle offset from 3.5 clk cycles before to 3.5
+       after each gate boundary, with the boundary edge (the clk edge that loads count)
+       stated in the testbench
+     - row counter_bench; the fault counter_sync_first_stage fails 10 checks, 8 of
+       them directed (the offsets 2.0 and 1.5 cycles before a boundary) and 2 random
 
 Also changed after that reading: the layout fault is a metal strap across one R0
 segment, which shortens R0 by a segment and is visible to LVS after series merging. A
@@ -201,3 +228,48 @@ that measured it.
      - the block row stays a nominal check of the drawn mirrors; the converter's duty
        cycle, which that ratio sets, is judged over the 30 samples
      - row duty_cycle over 30 samples in ``signoff run signoff/napvfc.toml``
+
+Findings of the model and counter work
+--------------------------------------
+
+These came up while building the model, the counter and its flow. Each names the run
+that showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 32 32
+
+   * - Finding
+     - Severity
+     - Action
+     - Covered by
+   * - Under the charge-mirror fault the model bench stopped with an error instead of
+       printing a figure: its converter run was sized for the nominal period, and the
+       faulty circuit's period is 1.5 times longer, so fout had two falling edges where
+       three were needed (the fault run of ``signoff run signoff/napvfc.toml``)
+     - high
+     - each converter run of the model bench now lasts 1.3 times the time to falling
+       edge 3 that the model predicts from its own block runs
+     - the fault charge_mirror_half_model, which must fail row model_fullscale
+   * - The model's error bows by about ±0.1% over the inputs, so its eight-point
+       linearity reads 0.19% of full scale against 0.15% for the transistors at tt
+     - low
+     - kept: the model stays within 0.15% of the transistors at every input and
+       corner, against 1%
+     - row model_agreement at every corner
+   * - rst_n comes from the converter's power-up reset, which has no timing relation to
+       clk, so a release close to a clk edge can leave the counter's flops out of step
+     - medium
+     - a reset synchroniser (assert at once, release on the second clk edge) in
+       vfc_counter, followed by the testbench's reference model
+     - row counter_reset and the reset test of bench counter; rst_n and fin are
+       constrained as asynchronous in the flow
+   * - A gate_sel change in the middle of a window would load a count of mixed length
+     - low
+     - a change of gate_sel restarts the window and clears valid
+     - every gate_sel value in bench counter, row counter_bench
+   * - With CTS_BUF_DISTANCE at 100, the clock-tree root drove 16 leaves against the
+       cell library's fanout limit of 8
+     - low
+     - CTS_BUF_DISTANCE of 20, which leaves no fanout, slew or capacitance violator
+     - bench counter_flow, rows counter_setup, counter_hold and counter_routing

@@ -106,3 +106,14 @@ fault builds, each in its own copy of the project, ran KLayout at the same time.
 KLayout runs of the layout script started together reproduced it once. The Makefile now
 gives each KLayout run a temporary folder of its own (TMPDIR), and four ``make layout``
 runs started together all passed.
+
+Model bench stopped under the charge-mirror fault
+-------------------------------------------------
+The first sign-off run with the model bench did not catch the fault
+charge_mirror_half_model. With the NMOS charge mirror halved, the converter's period
+is about 1.5 times the nominal one, while the model bench ran each input of the
+converter for 1.3 times 2.5 nominal periods. At tt the run ended with two falling edges
+of fout after release where period 2 needs three, so the bench exited with an error and
+printed no figure, which counts as no catch. The bench now fits the model from its
+block runs first and runs the converter for 1.3 times the time to falling edge 3 that
+the model predicts, so a slow circuit gets a longer run.

@@ -20,7 +20,7 @@ from napvfc.wrdata import read_wrdata
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "bench"
 
-DECKS = ["vtoi", "cdc", "vwc", "noise", "transfer"]
+BLOCKS = ["vtoi", "cdc", "vwc", "noise"]
 INPUTS = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8]
 FORCED = 3
 
@@ -51,7 +51,7 @@ def header_params(header):
     return names
 
 
-def expand(path, cells, params, seen=()):
+def expand(path, cells, params, seen=(), settings=None):
     """A deck's lines with the listed cells and the models left out.
 
     An included file whose subcircuits are all listed cells is dropped, because
@@ -65,6 +65,7 @@ def expand(path, cells, params, seen=()):
         raise MeasurementError(f"{path.name} includes itself")
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
+    settings = settings or {}
     lines = []
     for line in path.read_text().splitlines():
         stripped = line.strip().lower()
@@ -75,6 +76,10 @@ def expand(path, cells, params, seen=()):
             names = {part.split("=")[0].strip().lower() for part in match.group(1).split()}
             if names <= params:
                 continue
+            if len(names) == 1 and next(iter(names)) in settings:
+                name = next(iter(names))
+                lines.append(f".param {name}={settings[name]:.6g}")
+                continue
         match = INCLUDE.match(line)
         if match:
             target = (path.parent / match.group(1)).resolve()
@@ -84,7 +89,7 @@ def expand(path, cells, params, seen=()):
             if defined and set(defined) <= cells:
                 continue
             lines.append(f"* from {target.name}")
-            lines += expand(target, cells, params, seen + (path,))
+            lines += expand(target, cells, params, seen + (path,), settings)
             continue
         if stripped == ".end":
             continue
@@ -92,14 +97,17 @@ def expand(path, cells, params, seen=()):
     return lines
 
 
-def prepare(name, folder, header, netlist):
-    """Write run_NAME.sp into the run folder and check its subcircuits."""
+def prepare(name, folder, header, netlist, settings=None):
+    """Write run_NAME.sp into the run folder and check its subcircuits.
+
+    settings gives new values to .param lines of the deck that set one name.
+    """
     source = BENCH / f"model_{name}.spice"
     netlist_text = netlist.read_text()
     cells = set(subcircuits(netlist_text))
     params = header_params(header.read_text())
     title = source.read_text().splitlines()[0]
-    body_text = "\n".join(expand(source, cells, params)[1:])
+    body_text = "\n".join(expand(source, cells, params, settings=settings)[1:])
 
     # Refuse a deck that defines a subcircuit twice
     names = subcircuits(netlist_text) + subcircuits(body_text)
@@ -213,19 +221,28 @@ def build_model(folder, results):
 
 
 def run(folder, header, netlist):
-    decks = {name: prepare(name, folder, header, netlist) for name in DECKS}
+    blocks = {name: prepare(name, folder, header, netlist) for name in BLOCKS}
 
-    # Run the converter beside the block runs, one thread each
+    # Run the slow loop beside the short block runs, one thread each
     with ThreadPoolExecutor(max_workers=2) as pool:
-        transfer = pool.submit(simulate, decks["transfer"])
-        results = {name: simulate(decks[name]) for name in DECKS if name != "transfer"}
-        transfer.result()
-    return evaluate(folder, results)
+        loop = pool.submit(simulate, blocks["vwc"])
+        results = {name: simulate(blocks[name]) for name in BLOCKS if name != "vwc"}
+        results["vwc"] = loop.result()
+    fitted = build_model(folder, results)
+    converter = fitted[0]
+
+    # Run the converter as long as the model says it needs
+    full_scale_period = 1 / float(converter.frequency(max(INPUTS)))
+    progress(f"model full-scale period {full_scale_period * 1e6:.4g} us")
+    deck = prepare("transfer", folder, header, netlist,
+                   {"full_scale_period": full_scale_period})
+    simulate(deck)
+    return evaluate(folder, results, fitted)
 
 
-def evaluate(folder, results):
-    """The model's figures from the block runs and the converter run."""
-    converter, current, t_up, t_down = build_model(folder, results)
+def evaluate(folder, results, fitted):
+    """The model's figures from its fitted parameters and the converter run."""
+    converter, current, t_up, t_down = fitted
 
     # Measure the transistors
     measured = [converter_frequency(folder / f"transfer_{index}.txt")

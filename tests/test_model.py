@@ -301,3 +301,12 @@ def test_prepare_refuses_a_second_definition(tmp_path, monkeypatch):
     monkeypatch.setattr(model_bench, "BENCH", bench)
     with pytest.raises(MeasurementError, match="defined twice: leaf"):
         model_bench.prepare("twice", tmp_path, header, netlist)
+
+
+def test_expand_sets_a_named_parameter(tmp_path):
+    (tmp_path / "deck.spice").write_text(
+        "* deck\n.param full_scale_period=2.6u\n.param vdd=3.3\nR1 1 0 1k\n.end\n")
+    lines = model_bench.expand(tmp_path / "deck.spice", set(), {"vdd"},
+                               settings={"full_scale_period": 3.9e-6})
+    assert ".param full_scale_period=3.9e-06" in lines
+    assert not any("2.6u" in line for line in lines)

@@ -24,17 +24,22 @@ converter runs from 3.0 to 3.6 V on sg13_hv devices over -40 to 125 C, with VH, 
 
 Each block is a hand-written SPICE subcircuit in `netlist/`, and the top level is
 `netlist/napvfc.spice`. vfc_vtoi and vfc_cdc are drawn by a KLayout script in
-`layout/`, which reads every size from the block's netlist. The error budget that sets
-the sizes is in `doc/error_budget.rst`, the design review in `doc/design_review.rst`,
-the runs at the crossings of the corners in `doc/crossings.rst`, and the design failures
-met so far in `doc/failures.rst`.
+`layout/`, which reads every size from the block's netlist. The counter that reads
+fout_core, vfc_counter, is synthesisable SystemVerilog in `rtl/`, with its testbench in
+`bench/` and its OpenROAD flow script in `flow/`. The Python model of the converter's
+errors and noise is `napvfc/model.py`.
+
+The user guide is the datasheet, `doc/datasheet.rst`. The error budget that sets the
+sizes is in `doc/error_budget.rst`, the design review in `doc/design_review.rst`, the
+runs at the crossings of the corners in `doc/crossings.rst`, the longer sweeps in
+`doc/sweeps.rst`, and the design failures met so far in `doc/failures.rst`.
 
 ## Ports
 
 | Port | Type | Range | Function |
 |---|---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V | analog supply and ground |
-| vdd_core | supply | 1.08 to 1.32 V | supply of fout_core |
+| vdd_core | supply | 1.08 to 1.32 V | supply of fout_core and the counter |
 | vin | analog input | 0.1 to 0.8 V | sense voltage, gate input only |
 | vh, vl | analog input | 2.0 V, 1.0 V | window thresholds; vl precharges C0 during reset |
 | ibias | current input | 10 uA into the pin | bias reference |
@@ -66,12 +71,35 @@ samples at tt.
 | First full period after release (us) | at most 60 | 30.6 | 36.7 | 25.3 | 36.5 at ss_cold |
 | Supply current at 0.8 V (uA) | at most 300 | 215.6 | | | 215.6 at tt |
 | Supply sensitivity (%/V, stretch) | ±0.5 | 0.104 | 0.137 | 0.090 | 0.211 at ss_cold |
-| Model against transistors (%) | at most 1 | not built | | | |
+| Model against transistors, worst of 8 inputs (%) | at most 1 | 0.114 | 0.106 | 0.146 | |
+| Model frequency at 0.8 V, project row (kHz) | 300 to 500 | 384.7 | 322.2 | 462.7 | |
 
 fout_core, the level-shifted copy that the counter reads, runs at the frequency of fout
 at every corner in the same run (385.09, 322.53 and 463.31 kHz) and reaches vdd_core,
 1.20, 1.08 and 1.32 V at tt, ss_cold and ff_hot (bench fullscale). At ss_cold,
 vdd_core is 1.08 V, where the level shifter's PMOS has the least drive.
+
+The model rows come from the command bench model in the same run
+(`python3 -m napvfc.model_bench`), which fits the model's parameters from block runs of
+the extracted vfc_vtoi and vfc_cdc at each corner and compares the model with the whole
+converter at the eight inputs. The model's 1 mV-step sweep reads a linearity error of
+0.229, 0.198 and 0.292 % FS at tt, ss_cold and ff_hot, and its jitter estimate from the
+comparators' .noise is 2.9 ns rms at 0.1 V and 0.36 ns rms at 0.8 V at tt. The
+datasheet gives the fitted parameters and says how the jitter is estimated.
+
+The counter rows come from the same run, at tt alone, because the logic has no analog
+corner:
+
+| Row | Limit | Figure | Bench |
+|---|---|---|---|
+| Failed checks of the self-checking testbench | 0 | 0 | counter (Icarus) |
+| Outputs unknown after reset | 0 | 0 | counter (Icarus) |
+| Worst setup slack, slow and fast, 5% derate (ns) | at least 0 | 13.386 (slow) | counter_flow (OpenROAD) |
+| Worst hold slack, slow and fast, 5% derate (ns) | at least 0 | 0.110 (fast) | counter_flow (OpenROAD) |
+| Routing and antenna violations | 0 | 0 | counter_flow (OpenROAD) |
+
+The routed counter holds 322 cells without fill, 6144 um² of cell area on a die of
+21987 um², at 50 MHz.
 
 The 30 offset samples differ between the two runs although the amplifier's transistors
 are the same. The tool renumbers the devices of an extracted netlist, which is the
@@ -84,10 +112,13 @@ The transfer at tt, extracted core, from the same run:
 | f (kHz) | 48.98 | 97.51 | 145.81 | 193.94 | 241.92 | 289.77 | 337.49 | 385.09 |
 | Residual (kHz) | −0.563 | −0.040 | 0.256 | 0.381 | 0.357 | 0.198 | −0.090 | −0.499 |
 
-The two faults planted in the drawn blocks are caught in the same run: halving the
-NMOS charge mirror (charge_mirror_half) gives 215.6 kHz at ss_cold against the 300 kHz
-limit, and a 100 fF Miller capacitor (miller_100f) gives a phase margin of 11.6 degrees.
-Both rebuild the layout from the patched netlist first.
+The faults planted in the circuits and the logic are caught in the same run: halving
+the NMOS charge mirror (charge_mirror_half) gives 215.6 kHz at ss_cold against the
+300 kHz limit, and the same patch moves the model's own full-scale frequency below
+300 kHz (charge_mirror_half_model); a 100 fF Miller capacitor (miller_100f) gives a
+phase margin of 11.6 degrees; and the counter's synchroniser taken from its first
+stage (counter_sync_first_stage) fails 10 checks of the counter testbench. The circuit
+faults rebuild the layout from the patched netlist first.
 
 ### Drawn blocks
 
@@ -161,8 +192,9 @@ from this one only by estimated wire capacitances:
 ## Using it
 
 The project needs ngspice, KLayout with its Python module, Magic and Netgen (through
-`signoff`), the IHP SG13G2 PDK under `PDK_ROOT`, Python 3.11 with NumPy and pytest, and
-`signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from
+`signoff`), Icarus Verilog, Yosys and OpenROAD-flow-scripts under `FLOW_HOME`, the IHP
+SG13G2 PDK under `PDK_ROOT`, Python 3.11 with NumPy and pytest (matplotlib for the
+plots), and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is on the open
 list in `signoff/pending`.
 
@@ -186,9 +218,28 @@ configurations signs off the drawn blocks):
 
     make signoff
 
+Run the counter's testbench and its OpenROAD flow (about 2 minutes):
+
+    make counter-bench
+    make counter-flow
+
 Run the crossings outside CI (about 11 minutes on 8 cores):
 
     make crossings
+
+Run the longer sweeps outside CI and record them in `doc/sweeps.rst`: the model's
+1 mV-step sweep at the three corners, the 15-point transfer at the three corners, and
+the full-scale frequency against temperature and supply:
+
+    make model-sweep
+    make transfer15
+    make sweep-supply-temp
+
+Redraw the datasheet's curves from a sign-off run's folder (by default
+`build/signoff/napvfc`) and the sweep folders:
+
+    python3 -m pip install -e ".[plots]"
+    make plots
 
 `.ci/run` installs what it uses, runs `make test`, draws the layouts, runs the rule
 script on both, runs `signoff run` on every configuration in `signoff/`, and prints
@@ -209,6 +260,9 @@ of runs that one `signoff run` makes of it:
 | offset | about 1 s | 60 (30 samples at 0.1 and 0.8 V) |
 | loop | 3 s for both inputs | 3 corners, both inputs |
 | vwc_delay | 110 s | not in a sign-off |
+| model | 318 s of user time, two ngspice runs at a time (bash `time`) | 3 |
+| counter | 30 s of wall time (`make counter-bench`) | 1 |
+| counter_flow | 128 s of wall time on 2 threads (`make counter-flow`) | 1 |
 | comp_delay | 2 s | not in a sign-off |
 | loop_broken | 2 s | not in a sign-off |
 | vtoi_error (signoff/vfc_vtoi.toml) | 2 s | 3 |
@@ -228,5 +282,7 @@ runs up to 3.6 V with full-rail logic gates. No design change can avoid this wit
 supply range, and no lifetime figure is claimed.
 
 vfc_bias, vfc_comp_n, vfc_comp_p and vfc_buf are not drawn, so every row is judged with
-them from their netlists. The model, the counter and its flow are not built yet;
-`signoff/pending` lists them.
+them from their netlists.
+
+The period jitter is an estimate from .noise of the comparators, because ngspice has no
+periodic noise analysis and its devices are silent in transient.
