@@ -144,15 +144,13 @@ def make_startup():
     write_expected(folder, {"first_period_us": (falls[1] - release) / US})
 
 
-def make_transfer():
-    folder = HERE / "transfer"
+def write_transfer(folder, vin, f):
+    """One file a point, with the figures of an independent fit.
+
+    Each frequency is replaced by the one that the rounded edges give.
+    """
     folder.mkdir(exist_ok=True)
-
-    # Bend a straight line by a known square term
-    vin = np.linspace(0.1, 0.8, 8)
-    f = 482e3 * vin + 1.5e3 - 9e3 * (vin - 0.45) ** 2
     release = 2.0 * US
-
     for number, (volts, hz) in enumerate(zip(vin, f), start=1):
         period = 1 / hz
         highs_pairs, falls = converter_edges(
@@ -171,6 +169,18 @@ def make_transfer():
     figures["linearity_pct"] = float(np.max(np.abs(f - fit)) / np.max(f) * 100)
     figures["f_ratio"] = float(f[-1] / f[0])
     write_expected(folder, figures)
+
+
+def make_transfer():
+    # Bend a straight line by a known square term
+    vin = np.linspace(0.1, 0.8, 8)
+    write_transfer(HERE / "transfer", vin, 482e3 * vin + 1.5e3 - 9e3 * (vin - 0.45) ** 2)
+
+
+def make_transfer15():
+    # Bend it by a cubic term, so that the worst residual is not at an end
+    vin = np.linspace(0.1, 0.8, 15)
+    write_transfer(HERE / "transfer15", vin, 480e3 * vin + 1.2e3 + 40e3 * (vin - 0.45) ** 3)
 
 
 def make_psens():
@@ -206,4 +216,5 @@ if __name__ == "__main__":
     make_fullscale()
     make_startup()
     make_transfer()
+    make_transfer15()
     make_psens()
