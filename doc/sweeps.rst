@@ -4,8 +4,8 @@ Transistor sweeps
 The converter's output frequency is linear in vin, with a slope set by R0, C0 and the
 1.0 V window. The sign-off rows judge that line at eight inputs and the 0.8 V frequency
 at three corners. The sweeps below look between and beyond those points: the transfer
-at 15 inputs, and the 0.8 V frequency across the temperature and supply ranges. They
-are run outside CI, on the transistor netlists, with vfc_vtoi and vfc_cdc extracted
+at 15 inputs, and the 0.8 V frequency across the temperature and supply ranges. The
+model's sweep in 1 mV steps is described last. The transistor sweeps are run outside CI, on the transistor netlists, with vfc_vtoi and vfc_cdc extracted
 from their layouts (Magic, capacitance only) and vfc_bias, vfc_comp_n, vfc_comp_p and
 vfc_buf from their netlists, as in the sign-off run. The layouts must be built first
 (``make layout``).
@@ -283,9 +283,9 @@ with ``PLOTS``, for example ``make plots PLOTS="offset duty"``.
 
 Each plot's title says whether the runs used the extracted core or the schematic,
 which the generator reads from the cell headers of every run's ``cells.spice``, and a
-line at the bottom names the source folder. The committed PNGs were drawn from
-``signoff sim signoff/napvfc.toml transfer fullscale offset -j 2 --out build/plots_run``
-(29 min of wall time on 2 cores), which writes the same files as the sign-off run.
+line at the bottom names the source folder. The committed PNGs were drawn with ``make plots`` from the folder of
+``signoff run signoff/napvfc.toml`` (build/signoff/napvfc, with the model bench's
+results) and the two sweep folders above.
 
 When the run folder holds the model bench's results (``spec/model/CORNER/model_sweep.csv``,
 the model in 1 mV steps), the transfer plot adds the model as a dashed curve at each
@@ -297,3 +297,47 @@ The generator reads every input before it draws, and stops with a message and a
 non-zero exit status on a missing folder or file, a wrong header, a field that is not a
 finite number, a sample count other than the row's, or a mix of extracted and schematic
 runs. No PNG is written then.
+
+Model sweep in 1 mV steps
+-------------------------
+
+The model bench evaluates the model at every millivolt from 0.1 to 0.8 V (701 inputs)
+after fitting it at each corner, and writes the sweep to ``model_sweep.csv`` in its run
+folder. It runs in every sign-off. To run it alone at the three corners, use::
+
+    make model-sweep
+
+which calls ``signoff sim signoff/napvfc.toml model --corner tt,ss_cold,ff_hot
+--samples 0 -j 3 --out build/sweep_model``. The figures below are from the model bench
+of ``signoff run signoff/napvfc.toml``, with vfc_vtoi and vfc_cdc extracted. The
+residual is taken from the best-fit line through all 701 points, in % of the frequency
+at 0.8 V. Every corner's fit and sweep completed.
+
+.. list-table:: Model in 1 mV steps
+   :header-rows: 1
+
+   * - Corner
+     - Model f at 0.8 V (kHz)
+     - Linearity (% FS)
+     - Worst residual at
+     - Largest positive residual
+   * - tt
+     - 384.65
+     - 0.229
+     - 0.1 V (−0.229)
+     - 0.100 at 0.421 V
+   * - ss_cold
+     - 322.19
+     - 0.198
+     - 0.1 V (−0.198)
+     - 0.089 at 0.427 V
+   * - ff_hot
+     - 462.75
+     - 0.292
+     - 0.1 V (−0.292)
+     - 0.119 at 0.401 V
+
+The model reads more bend than the 15-point transistor transfer (0.229 against 0.161
+at tt), because its error against the transistors bows by about ±0.1% over the range.
+The row model_agreement bounds that error at the eight inputs (0.114, 0.106 and
+0.146% at tt, ss_cold and ff_hot).

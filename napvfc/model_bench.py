@@ -220,7 +220,7 @@ def build_model(folder, results):
     return model.Converter(converter_vtoi, mirror, reversal), current, t_up, t_down
 
 
-def run(folder, header, netlist):
+def run(folder, header, netlist, temperature):
     blocks = {name: prepare(name, folder, header, netlist) for name in BLOCKS}
 
     # Run the slow loop beside the short block runs, one thread each
@@ -237,10 +237,10 @@ def run(folder, header, netlist):
     deck = prepare("transfer", folder, header, netlist,
                    {"full_scale_period": full_scale_period})
     simulate(deck)
-    return evaluate(folder, results, fitted)
+    return evaluate(folder, results, fitted, temperature)
 
 
-def evaluate(folder, results, fitted):
+def evaluate(folder, results, fitted, temperature):
     """The model's figures from its fitted parameters and the converter run."""
     converter, current, t_up, t_down = fitted
 
@@ -261,8 +261,7 @@ def evaluate(folder, results, fitted):
     for key in ("comp_n_noise_uv", "comp_p_noise_uv", "rppd_noise_uv"):
         if key not in noise:
             raise MeasurementError(f"model_noise: figure {key} not printed")
-    kt_over_c = np.sqrt(1.380649e-23 * (float(os.environ.get("SIGNOFF_TEMP", 27)) + 273.15)
-                        / 1e-12) * 1e6
+    kt_over_c = np.sqrt(1.380649e-23 * (temperature + 273.15) / 1e-12) * 1e6
     resistor_ratio = noise["rppd_noise_uv"] / kt_over_c
     if not 0.9 <= resistor_ratio <= 1.1:
         raise MeasurementError(
@@ -324,8 +323,12 @@ def main(argv=None):
         for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
             if not settings[key].is_file():
                 raise MeasurementError(f"{settings[key]}: no such file")
+        try:
+            temperature = float(os.environ.get("SIGNOFF_TEMP", ""))
+        except ValueError:
+            raise MeasurementError("SIGNOFF_TEMP is not set to a temperature") from None
         figures = run(settings["SIGNOFF_DIR"], settings["SIGNOFF_HEADER"],
-                      settings["SIGNOFF_NETLIST"])
+                      settings["SIGNOFF_NETLIST"], temperature)
     except MeasurementError as exc:
         print(f"error: model: {exc}", file=sys.stderr)
         return 1

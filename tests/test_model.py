@@ -1,5 +1,9 @@
 """Converter model tests"""
 
+import os
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
@@ -310,3 +314,13 @@ def test_expand_sets_a_named_parameter(tmp_path):
                                settings={"full_scale_period": 3.9e-6})
     assert ".param full_scale_period=3.9e-06" in lines
     assert not any("2.6u" in line for line in lines)
+
+
+def test_bench_refuses_to_run_outside_signoff():
+    environment = {key: value for key, value in os.environ.items()
+                   if not key.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, "-m", "napvfc.model_bench"], env=environment,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "error: model: SIGNOFF_DIR is not set" in result.stderr

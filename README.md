@@ -269,11 +269,12 @@ of runs that one `signoff run` makes of it:
 | cdc_ratio (signoff/vfc_cdc.toml) | 3 s | 3 |
 
 The times include the start of `signoff sim`, about 1 s. The sign-off run
-of the results above took 9 min 40 s of wall time on 8 cores and 57 CPU
-minutes, its two faults included; the two block configurations take 12 s and 7 s.
+of the results above, with the model and the counter, took 23 min 17 s of wall time on
+8 cores and 105 CPU minutes (12 min 41 s for the rows, 10 min 35 s for the four
+faults, each circuit fault with its layout rebuilt), and ended SIGNOFF PASS. The two
+block configurations take 12 s and 7 s. Before the model and the counter were added,
 `.ci/run` on a clean clone of commit 2874971, with an empty HOME, took 813 s of wall
-time on 8 cores and 59 CPU minutes, of which 12 min 6 s were the converter's rows and
-50 s its two faults, each with its layout rebuilt.
+time on 8 cores and 59 CPU minutes.
 
 ## Caveats
 
