@@ -272,9 +272,9 @@ The times include the start of `signoff sim`, about 1 s. The sign-off run
 of the results above, with the model and the counter, took 23 min 17 s of wall time on
 8 cores and 105 CPU minutes (12 min 41 s for the rows, 10 min 35 s for the four
 faults, each circuit fault with its layout rebuilt), and ended SIGNOFF PASS. The two
-block configurations take 12 s and 7 s. Before the model and the counter were added,
-`.ci/run` on a clean clone of commit 2874971, with an empty HOME, took 813 s of wall
-time on 8 cores and 59 CPU minutes.
+block configurations take 12 s and 7 s. `.ci/run` on a clean clone of commit 176a7a4,
+with an empty HOME, took 1280 s of wall time on 8 cores, of which 707 s were the
+converter's rows and 540 s its four faults.
 
 ## Caveats
 
