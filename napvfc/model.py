@@ -62,9 +62,11 @@ class VtoI:
     def r0(self, voltage):
         return np.polyval(self.r0_coefficients, voltage)
 
+    def sense(self, vin):
+        return self.gain * (np.asarray(vin, dtype=float) - self.offset)
+
     def current(self, vin):
-        sense = self.gain * (np.asarray(vin, dtype=float) - self.offset)
-        return resistor_current(vin, self.gain, self.offset, self.r0(sense))
+        return resistor_current(vin, self.gain, self.offset, self.r0(self.sense(vin)))
 
 
 @dataclass

@@ -14,7 +14,8 @@ import numpy as np
 from napvfc import model
 from napvfc.errors import MeasurementError
 from napvfc.linearity import linearity_error
-from napvfc.waveform import edges, edges_after, frequency, release_time
+from napvfc.measure import falling_after_release
+from napvfc.waveform import edges, edges_after, frequency
 from napvfc.wrdata import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,13 +42,18 @@ def subcircuits(text):
     return [name.lower() for name in SUBCKT.findall(text)]
 
 
+def param_names(match):
+    """Names that a matched .param line sets."""
+    return {part.split("=")[0].strip().lower() for part in match.group(1).split()}
+
+
 def header_params(header):
     """Names that the corner header sets with .param."""
     names = set()
     for line in header.splitlines():
         match = PARAM.match(line)
         if match:
-            names.update(part.split("=")[0].strip().lower() for part in match.group(1).split())
+            names |= param_names(match)
     return names
 
 
@@ -73,7 +79,7 @@ def expand(path, cells, params, seen=(), settings=None):
             continue
         match = PARAM.match(line)
         if match:
-            names = {part.split("=")[0].strip().lower() for part in match.group(1).split()}
+            names = param_names(match)
             if names <= params:
                 continue
             if len(names) == 1 and next(iter(names)) in settings:
@@ -170,10 +176,8 @@ def half_periods(path):
     with a partial ramp, so the count starts at the first fall of up.
     """
     table = read_wrdata(path, ["v(up)", "v(rst_n)"])
-    time, up = table["time"], table["v(up)"]
-    release = release_time(time, table["v(rst_n)"])
-    falling = edges_after(edges(time, up, "falling", name="up"), release)
-    rising = edges_after(edges(time, up, "rising", name="up"), release)
+    falling, release = falling_after_release(table, "v(up)", "up")
+    rising = edges_after(edges(table["time"], table["v(up)"], "rising", name="up"), release)
     if falling.size < 3:
         raise MeasurementError(f"{path.name}: up falls {falling.size} times after release, 3 needed")
     rising = rising[rising > falling[0]]
@@ -189,9 +193,7 @@ def half_periods(path):
 def converter_frequency(path):
     """Frequency of period 2 after release, between falling edges 2 and 3 of fout."""
     table = read_wrdata(path, ["v(fout)", "v(rst_n)", "v(vin)"])
-    time = table["time"]
-    release = release_time(time, table["v(rst_n)"])
-    falling = edges_after(edges(time, table["v(fout)"], "falling", name="fout"), release)
+    falling, _ = falling_after_release(table)
     return float(np.mean(table["v(vin)"])), frequency(falling, 2, 2)
 
 
@@ -286,7 +288,7 @@ def evaluate(folder, results, fitted, temperature):
     }
     (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
 
-    r0_800 = converter.vtoi.r0(converter.vtoi.gain * (0.8 - converter.vtoi.offset))
+    r0_800 = converter.vtoi.r0(converter.vtoi.sense(0.8))
     return [
         ("error_pct", error),
         ("f_fullscale_khz", f_model[np.argmax(vin)] / 1e3),
