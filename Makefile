@@ -3,7 +3,7 @@
 CONFIG := signoff/napvfc.toml
 PYTHON ?= python3
 
-.PHONY: install test transfer signoff clean layout layout-png crossings
+.PHONY: install test transfer signoff clean netlist layout layout-png crossings
 
 install:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -e ".[test]"
@@ -29,7 +29,11 @@ export KLAYOUT_PATH
 # side by side.
 klayout_run = tmp=$$(mktemp -d) && { TMPDIR=$$tmp klayout -zz -r $(1); status=$$?; rm -rf "$$tmp"; exit $$status; }
 
-layout:
+# Type out the regular capacitor array of vfc_cdc
+netlist:
+	$(PYTHON) netlist/vfc_cdc_array.py
+
+layout: netlist
 	$(call klayout_run,layout/build.py)
 
 layout-png: layout

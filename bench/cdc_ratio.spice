@@ -24,7 +24,7 @@ Vup up 0 PWL(0 {vdd} 5u {vdd} 5.01u 0)
 Vhold hold 0 1.5
 Rhold vc hold 10
 
-Xdut vdd 0 isink up vc vfc_cdc
+Xdut vdd 0 isink up vc 0 0 0 0 0 0 vdd vfc_cdc
 
 .options method=gear maxord=1 reltol=1e-4
 

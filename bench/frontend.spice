@@ -15,6 +15,6 @@ Rin vsource vin 1k
 
 * converter front end, charging into a held vc
 Xdut vdd 0 vin isink bn bp vfc_vtoi
-Xcdc vdd 0 isink vdd vc vfc_cdc
+Xcdc vdd 0 isink vdd vc 0 0 0 0 0 0 vdd vfc_cdc
 Vc vcsource 0 1.5
 Rc vcsource vc 1k

@@ -41,7 +41,7 @@ XR6 r6 r7 0 rppd w=2u l=97.71u b=0
 XR7 r7 0 0 rppd w=2u l=97.71u b=0
 
 * charging into a held vc
-Xcdc vdd 0 isink vdd vc vfc_cdc
+Xcdc vdd 0 isink vdd vc 0 0 0 0 0 0 vdd vfc_cdc
 Vc vcsource 0 1.5
 Rc vcsource vc 1k
 

@@ -24,7 +24,7 @@ Rin vsource vin 1k
 * up is held high and vc at mid-window, as in the charge phase
 Xdut vdd 0 vin isink bn bp vfc_vtoi
 Vmeter load isink 0
-Xcdc vdd 0 load vdd vc vfc_cdc
+Xcdc vdd 0 load vdd vc 0 0 0 0 0 0 vdd vfc_cdc
 Vc vcsource 0 1.5
 Rc vcsource vc 1k
 

@@ -38,7 +38,7 @@ Vrst rst_n 0 PWL(0 0 300n 0 310n {vdd})
 
 * loop with the real vc net
 Xbias vdd 0 ibias bn bp vfc_bias
-Xcdc vdd 0 isink up vc vfc_cdc
+Xcdc vdd 0 isink up vc 0 0 0 0 0 0 vdd vfc_cdc
 Xvwc vdd 0 vc vh vl rst_n up bn bp vfc_vwc
 Xbuf vdd 0 vdd_core up fout fout_core vfc_buf
 

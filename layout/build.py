@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import draw  # noqa: E402
 
-BLOCKS = ["vfc_vtoi", "vfc_cdc"]
+BLOCKS = ["vfc_vtoi", "vfc_cdc", "vfc_trim"]
 
 
 def main():
