@@ -11,7 +11,8 @@ install:
 test:
 	$(PYTHON) -m pytest -v tests
 
-transfer:
+# The converter is simulated with its drawn blocks extracted, so draw them first
+transfer: layout
 	-signoff sim $(CONFIG) transfer --corner tt
 	cat build/signoff/napvfc.sim.transfer/spec/transfer/tt/transfer_table.txt
 
@@ -27,26 +28,36 @@ export KLAYOUT_PATH
 # The kit's PCell library writes its preprocessed modules under a fixed name in the
 # temporary folder, so each KLayout run gets a folder of its own: fault builds run
 # side by side.
-klayout_run = tmp=$$(mktemp -d) && { TMPDIR=$$tmp klayout -zz -r $(1); status=$$?; rm -rf "$$tmp"; exit $$status; }
+klayout_run = tmp=$$(mktemp -d) && { TMPDIR=$$tmp klayout -zz $(2) -r $(1); status=$$?; rm -rf "$$tmp"; exit $$status; }
+
+# Draw every block, or only those that CELLS names (make layout CELLS=vfc_trim)
+CELLS ?=
+cell_option = $(if $(CELLS),-rd cells=$(CELLS))
 
 # Type out the regular capacitor array of vfc_cdc
 netlist:
 	$(PYTHON) netlist/vfc_cdc_array.py
 
 layout: netlist
-	$(call klayout_run,layout/build.py)
+	$(call klayout_run,layout/build.py,$(cell_option))
 
 layout-png: layout
-	$(call klayout_run,layout/snapshot.py)
+	$(call klayout_run,layout/snapshot.py,$(cell_option))
 
 CROSSINGS := ff_hot_low,ss_cold_bcs,ff_hot_wcs,ss_hot_wcs
 CROSSING_BENCHES := loop comp_delay vwc_delay fullscale startup
+
+# The trim's reach at the slowest and the fastest crossing
+TRIM_CROSSINGS := ss_hot_wcs,ff_cold_bcs
+TRIM_BENCHES := trim_range trim
 
 crossings: layout
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 		--out build/crossings
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 		--schematic --out build/crossings_schematic
+	signoff sim bench/crossings.toml $(TRIM_BENCHES) --corner $(TRIM_CROSSINGS) --samples 0 \
+		--out build/crossings_trim
 
 # Datasheet plots and the longer transistor sweeps, outside CI
 RUN ?= build/signoff/napvfc

@@ -28,5 +28,5 @@ def snapshot(name):
     print(f"snapshot: wrote {path.relative_to(ROOT)} ({WIDTH} x {height})")
 
 
-for block in (globals().get("cells") or "vfc_vtoi,vfc_cdc").split(","):
+for block in (globals().get("cells") or "vfc_vtoi,vfc_cdc,vfc_trim").split(","):
     snapshot(block)

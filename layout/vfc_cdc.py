@@ -1,6 +1,7 @@
 # vfc_cdc layout
 
 import math
+import re
 
 import pya
 
@@ -8,10 +9,37 @@ import draw
 
 NAME = "vfc_cdc"
 
-PMOS_MIRROR = ["XMP0", "XMP1", "XMP2"]
-NMOS_MIRROR = ["XMN0", "XMN1"]
-CAPACITOR = "XC0"
-ROWS = 2
+# Mirror rows, top row first: D a dummy, each letter a group of units
+PMOS_ROWS = ("D C B A C B A D",
+             "D A B C A B C D")
+PMOS_GROUPS = {"A": "XMP0", "B": "XMP1", "C": "XMP2"}
+NMOS_ROWS = ("D B A B A D",
+             "D A B A B D")
+NMOS_GROUPS = {"A": "XMN0", "B": "XMN1"}
+
+# Timing capacitor, top row first: a digit is a unit of that trim bit, D a
+# dummy unit with both plates on vss, F a plate of the fixed part Cf.
+# Bits 5 and 6 fill whole rows, so that the Metal4 track under a row runs
+# under its own bit's plates: a track under other bits couples them and bends
+# the code line by several units at mid-scale.
+CAPACITOR = """
+                F   F
+D D D D D D D D D D D D D D D D D D
+D 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 D
+D 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 D
+D 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 D
+D 3 4 2 4 3 4 1 4 0 4 3 4 2 4 3 4 D
+D 4 3 4 2 4 3 4 D 4 1 4 3 4 2 4 3 D
+D 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 5 D
+D 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 D
+D 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 6 D
+D D D D D D D D D D D D D D D D D D
+                F   F
+"""
+UNIT_NETS = {"0": "b0", "1": "b1", "2": "b2", "3": "b3", "4": "b4", "5": "b5", "6": "b6"}
+
+# Trim transistors of one bit, by name
+TRIM = re.compile(r"XM(PI|NI|NO|NT|PT)(\d+)$", re.IGNORECASE)
 
 RING = 1.0
 MARGIN = 1.0
@@ -26,13 +54,38 @@ GATE_BAND = 1.6
 SWITCH_GAP = 0.8
 STUB_DEPTH = 0.5
 MIM_ENCLOSURE = 0.6
-MIM_GAP = 1.2
-TOP_PLATE_INSET = 0.24
 TOP_WIDTH = 1.64
-TIE_PITCH = 6.0
-TIE_WIDTH = 2.0
 STACK_CLEARANCE = 1.5
 WELL_PAST_TAP = 0.24
+
+# Capacitor array
+UNIT_SPACE = 2.0
+BIT_LANE_PITCH = 2.0
+JOG_PITCH = 1.6
+CF_GAP = 2.4
+CF_SPACE = 3.0
+CF_STRAP = 2.0
+CF_STRAP_PITCH = 8.0
+M4_FIRST = 0.5
+M4_PITCH = 0.8
+M4_TRACKS = 8
+SPINE = 2.0
+TOP_VIA = 0.9
+TOP_VIA_PAD = 0.95
+VSS_STACK_CLEARANCE = 2.2
+VSS_STRAP = 1.0
+JOG_CLEARANCE = 1.5
+
+# Trim columns
+TRIM_GAP = 3.0
+DEVICE_GAP = 1.0
+BIT_GAP = 2.0
+GATE_FIRST = 1.2
+CONNECTOR_FIRST = 0.5
+CONNECTOR_PITCH = 0.8
+
+# Tracks as wide as the via pads on them, which leave no notch between pads
+PAD_TRACK = 0.4
 
 # Thick oxide reaches 0.34 um past any poly (TGO.c), kept at 0.4
 THICK_PAST_POLY = 0.4
@@ -103,42 +156,36 @@ class Unit:
         canvas.box("Metal1", self.strips[0].left, self.at(-0.1), self.strips[-1].right, self.at(PAD_END))
 
 
-# Common-centroid grid
+# Matched rows from their written pattern
 
-def centroid_grid(groups, rows):
-    """Rows of devices (None for a dummy) in which a slot and its point
-    reflection hold the same group, so every group shares one centroid."""
-    # A group short of units keeps the slots of the largest one, filled with dummies
-    largest = max(len(group) for group in groups)
-    pairs = [list(group) + [None] * (largest - len(group)) for group in groups]
-    count = largest * len(groups)
-    sequence = []
-    while any(len(group) >= 2 for group in pairs):
-        for group in pairs:
-            if len(group) >= 2:
-                sequence.append((group.pop(0), group.pop(0)))
-    singles = [group.pop() for group in pairs if group and group[-1]]
+def pattern_grid(title, pattern, groups):
+    """Rows of devices (None for a dummy), bottom row first, from a pattern
+    written top row first. A netlist whose unit counts differ from the pattern
+    gets plain rows with a dummy at each end, and a note."""
+    rows = [line.split() for line in reversed(pattern)]
+    letters = [letter for row in rows for letter in row if letter != "D"]
+    if set(letters) == set(groups) and all(letters.count(letter) == len(group)
+                                           for letter, group in groups.items()):
+        queues = {letter: list(group) for letter, group in groups.items()}
+        return [[queues[letter].pop(0) if letter != "D" else None for letter in row] for row in rows]
 
-    # Grow the grid until every pair fits, and every odd unit opposite a dummy
-    columns = max(1, math.ceil(count / rows))
-    while True:
-        slots = rows * columns
-        spare = 1 if slots % 2 else 0
-        if len(sequence) + max(0, len(singles) - spare) <= slots // 2:
-            break
-        columns += 1
+    counts = ", ".join(f"{letter} {len(group)}" for letter, group in groups.items())
+    draw.progress(f"note: {title} rows are not common-centroid, the netlist has {counts} units "
+                  f"against '{' / '.join(pattern)}'")
+    devices = [device for group in groups.values() for device in group]
+    width = max(1, math.ceil(len(devices) / len(rows)))
+    grid = []
+    for index in range(len(rows)):
+        chunk = devices[index * width:(index + 1) * width]
+        grid.append([None] + chunk + [None] * (width - len(chunk)) + [None])
+    return grid
 
-    grid = [None] * slots
-    for position, (first, second) in enumerate(sequence):
-        grid[position] = first
-        grid[slots - 1 - position] = second
-    position = len(sequence)
-    if spare and singles:
-        grid[slots // 2] = singles.pop(0)
-    for single in singles:
-        grid[position] = single
-        position += 1
-    return [[None] + grid[row * columns:(row + 1) * columns] + [None] for row in range(rows)]
+
+def row_text(grid, groups):
+    """A grid as its pattern, top row first."""
+    letter = {device.name: key for key, group in groups.items() for device in group}
+    return " / ".join(" ".join(letter[device.name] if device else "D" for device in row)
+                      for row in reversed(grid))
 
 
 def dummy(template, supply):
@@ -148,14 +195,15 @@ def dummy(template, supply):
 class Array:
     """Two rows of mirror units facing one gate band, with their Metal3 tracks."""
 
-    def __init__(self, canvas, groups, supply):
+    def __init__(self, canvas, title, pattern, groups, supply):
         self.supply = supply
-        self.template = groups[0][0]
-        for device in (device for group in groups for device in group):
+        self.template = next(group[0] for group in groups.values() if group)
+        for device in (device for group in groups.values() for device in group):
             if device.nodes[2:] != [supply, supply]:
                 raise ValueError(f"{NAME}: mirror unit {device.name} must have source and body on {supply}")
-        self.grid = centroid_grid(groups, ROWS)
-        cells = [canvas.device_cell(device) for group in groups for device in group]
+        self.grid = pattern_grid(title, pattern, groups)
+        self.text = row_text(self.grid, groups)
+        cells = [canvas.device_cell(device) for group in groups.values() for device in group]
         self.pitch = max(canvas.extent(cell, "Activ").width() for cell in cells) + UNIT_GAP
         self.heights = [max(canvas.extent(canvas.device_cell(device or self.template), "Activ").height()
                             for device in row) for row in self.grid]
@@ -163,7 +211,7 @@ class Array:
         self.drains = [sorted({device.nodes[0] for device in row if device}) for row in self.grid]
         gates = {device.nodes[1] for row in self.grid for device in row if device}
         if len(gates) != 1:
-            raise ValueError(f"{NAME}: mirror {groups[0][0].name} has gate nets {sorted(gates)}")
+            raise ValueError(f"{NAME}: mirror {title} has gate nets {sorted(gates)}")
         self.gate_net = gates.pop()
 
     def nets(self):
@@ -334,68 +382,357 @@ def unique(nets):
 
 # Timing capacitor
 
-def draw_capacitors(canvas, caps, x_right, y_bottom):
-    """MIM units in a square array above y_bottom, the top plate of the lower
-    right one reaching x_right. Returns that top plate and the Metal5 extent."""
-    columns = math.ceil(math.sqrt(len(caps)))
-    cells = [canvas.device_cell(cap) for cap in caps]
-    pitch_x = max(canvas.extent(cell, "MIM").width() for cell in cells) + MIM_GAP
-    pitch_y = max(canvas.extent(cell, "MIM").height() for cell in cells) + MIM_GAP
-    last = min(columns, len(caps)) - 1
-    x0 = draw.snap(x_right + TOP_PLATE_INSET - canvas.extent(cells[last], "MIM").width() - last * pitch_x)
-    y0 = draw.snap(y_bottom + MIM_ENCLOSURE)
-    plates, bottoms = {}, []
-    for index, cell in enumerate(cells):
-        column, row = index % columns, index // columns
-        trans = canvas.place(cell, draw.snap(x0 + column * pitch_x), draw.snap(y0 + row * pitch_y))
-        plates[column, row] = canvas.extent(cell, "TopMetal1").transformed(trans)
-        bottoms.append(canvas.extent(cell, "Metal5").transformed(trans))
+def top_via(canvas, x, y):
+    """TopVia2 from TopMetal1 to TopMetal2, with both pads."""
+    half = TOP_VIA / 2
+    canvas.box("TopVia2", x - half, y - half, x + half, y + half)
+    for layer, pad in (("TopMetal1", TOP_VIA_PAD), ("TopMetal2", SPINE / 2)):
+        canvas.box(layer, x - pad, y - pad, x + pad, y + pad)
 
-    # Merge the bottom plates
-    bottom = bound(bottoms)
-    canvas.box("Metal5", *box_values(bottom))
 
-    # Bridge neighbouring top plates
-    for (column, row), plate in plates.items():
-        right, above = plates.get((column + 1, row)), plates.get((column, row + 1))
-        if right:
-            middle = draw.snap(plate.center().y)
-            canvas.box("TopMetal1", plate.right - 2 * TOP_WIDTH, middle - TOP_WIDTH,
-                       right.left + 2 * TOP_WIDTH, middle + TOP_WIDTH)
-        if above:
-            middle = draw.snap(plate.center().x)
-            canvas.box("TopMetal1", middle - TOP_WIDTH, plate.top - 2 * TOP_WIDTH,
-                       middle + TOP_WIDTH, above.bottom + 2 * TOP_WIDTH)
-    return plates[last, 0], bottom
+class Capacitor:
+    """Cf and the trim units as one MIM array laid out as the written pattern."""
+
+    def __init__(self, canvas, caps, vss):
+        self.vc, self.vss = caps[0].nodes[0], vss
+        if any(cap.nodes[0] != self.vc for cap in caps):
+            raise ValueError(f"{NAME}: every capacitor must have its top plate on {self.vc}")
+        fixed = [cap for cap in caps if cap.nodes[1] == vss]
+        units = [cap for cap in caps if cap.nodes[1] != vss]
+        self.units = {}
+        for unit in units:
+            self.units.setdefault(unit.nodes[1], []).append(unit)
+        if not units or not fixed:
+            raise ValueError(f"{NAME}: the capacitor needs both Cf plates and trim units")
+        self.template = units[0]
+
+        # Read the pattern
+        lines = [line.split() for line in CAPACITOR.splitlines() if line.strip()]
+        rows = [line for line in lines if set(line) != {"F"}]
+        first = lines.index(rows[0])
+        above = sum(len(line) for line in lines[:first])
+        below = sum(len(line) for line in lines[first + len(rows):])
+        digits = [char for row in rows for char in row if char != "D"]
+        written = {UNIT_NETS[char]: digits.count(char) for char in set(digits)}
+        counts = {net: len(group) for net, group in self.units.items()}
+        if written == counts and above + below == len(fixed):
+            self.grid = [[None if char == "D" else UNIT_NETS[char] for char in row] for row in reversed(rows)]
+            self.fixed = [fixed[:below], fixed[below:]]
+        else:
+            # Draw every unit in netlist order, ringed by dummies
+            draw.progress(f"note: {NAME} capacitor array is not common-centroid, the netlist has "
+                          + ", ".join(f"{count} units on {net}" for net, count in counts.items())
+                          + f" and {len(fixed)} Cf plates against the written pattern")
+            width = len(rows[0]) - 2
+            nets = [unit.nodes[1] for unit in units]
+            inner = [nets[index:index + width] for index in range(0, len(nets), width)]
+            inner[-1] += [None] * (width - len(inner[-1]))
+            ring = [None] * (width + 2)
+            self.grid = [ring] + [[None] + row + [None] for row in reversed(inner)] + [ring]
+            half = len(fixed) // 2
+            self.fixed = [fixed[:half], fixed[half:]]
+        self.columns, self.rows = len(self.grid[0]), len(self.grid)
+
+        # Nets of the lanes, in bit order
+        known = [net for net in UNIT_NETS.values() if net in self.units]
+        self.lane_nets = known + sorted(net for net in self.units if net not in known)
+
+    def text(self):
+        char = {net: key for key, net in UNIT_NETS.items()}
+        rows = [" ".join(char.get(net, "?") if net else "D" for net in row) for row in reversed(self.grid)]
+        return [" ".join("F" * len(self.fixed[1]))] + rows + [" ".join("F" * len(self.fixed[0]))]
+
+    def ring(self, row, column):
+        return row in (0, self.rows - 1) or column in (0, self.columns - 1)
+
+    def draw(self, canvas, xc, y0):
+        """Place the array centred on x = xc with the MIM of the lower Cf plates at y0."""
+        unit_cell = canvas.device_cell(self.template)
+        size = canvas.extent(unit_cell, "MIM")
+        pitch_x, pitch_y = size.width() + UNIT_SPACE, size.height() + UNIT_SPACE
+        fixed_cells = [[canvas.device_cell(cap) for cap in side] for side in self.fixed]
+        fixed_height = max(canvas.extent(cell, "MIM").height() for side in fixed_cells for cell in side)
+        ax = draw.snap(xc - (self.columns * pitch_x - UNIT_SPACE) / 2)
+        ay = draw.snap(y0 + fixed_height + CF_SPACE) if fixed_cells[0] else y0
+        queues = {net: list(group) for net, group in self.units.items()}
+        dummy = draw.Device("dummy", [self.vss, self.vss], self.template.model, dict(self.template.params))
+
+        # Place the units
+        cells = {}
+        for row, nets in enumerate(self.grid):
+            for column, net in enumerate(nets):
+                device = queues[net].pop(0) if net else dummy
+                cell = canvas.device_cell(device)
+                trans = canvas.place(cell, draw.snap(ax + column * pitch_x), draw.snap(ay + row * pitch_y))
+                cells[row, column] = {layer: canvas.extent(cell, layer).transformed(trans)
+                                      for layer in ("MIM", "Metal5", "TopMetal1")}
+
+        # Join the ring's plates, both of them on vss
+        for (row, column), shapes in cells.items():
+            if not self.ring(row, column):
+                continue
+            for neighbour in ((row, column + 1), (row + 1, column)):
+                if neighbour in cells and self.ring(*neighbour):
+                    for layer in ("Metal5", "TopMetal1"):
+                        canvas.box(layer, *box_values(bound([shapes[layer], cells[neighbour][layer]])))
+
+        # Join the top plates of each row on TopMetal1, a strip between dummies
+        segments = []
+        for row in range(1, self.rows - 1):
+            start = None
+            for column in range(1, self.columns):
+                live = column < self.columns - 1 and self.grid[row][column] is not None
+                if live and start is None:
+                    start = column
+                if not live and start is not None:
+                    strip = bound([cells[row, start]["TopMetal1"], cells[row, column - 1]["TopMetal1"]])
+                    canvas.box("TopMetal1", *box_values(strip))
+                    segments.append((row, start, column - 1))
+                    start = None
+
+        # Take each inner dummy's top plate up to the ring on TopMetal2
+        for row in range(1, self.rows - 1):
+            for column in range(1, self.columns - 1):
+                if self.grid[row][column] is None:
+                    x = draw.snap(cells[row, column]["MIM"].center().x)
+                    low = draw.snap(cells[row, column]["MIM"].center().y)
+                    high = draw.snap(cells[self.rows - 1, column]["MIM"].center().y)
+                    top_via(canvas, x, low)
+                    top_via(canvas, x, high)
+                    canvas.box("TopMetal2", x - SPINE / 2, low - SPINE / 2, x + SPINE / 2, high + SPINE / 2)
+
+        # Place Cf below and above, centred
+        self.plates = [[], []]
+        for side, (caps, side_cells) in enumerate(zip(self.fixed, fixed_cells)):
+            if not caps:
+                continue
+            widths = [canvas.extent(cell, "MIM").width() for cell in side_cells]
+            x = draw.snap(xc - (sum(widths) + CF_GAP * (len(widths) - 1)) / 2)
+            y = y0 if side == 0 else draw.snap(ay + self.rows * pitch_y - UNIT_SPACE + CF_SPACE)
+            for cell, width in zip(side_cells, widths):
+                trans = canvas.place(cell, x, y)
+                self.plates[side].append({layer: canvas.extent(cell, layer).transformed(trans)
+                                          for layer in ("MIM", "Metal5", "TopMetal1")})
+                x = draw.snap(x + width + CF_GAP)
+
+        # Strap the Cf bottom plates to the ring on Metal5
+        ring_bottom = cells[0, 0]["Metal5"].bottom
+        ring_top = cells[self.rows - 1, 0]["Metal5"].top
+        for side, plates in enumerate(self.plates):
+            for plate in plates:
+                m5 = plate["Metal5"]
+                count = max(2, int(m5.width() / CF_STRAP_PITCH))
+                for index in range(count):
+                    x = draw.snap(m5.left + (index + 0.5) * m5.width() / count)
+                    if side == 0:
+                        canvas.box("Metal5", x - CF_STRAP / 2, m5.top - 0.5, x + CF_STRAP / 2, ring_bottom + 0.5)
+                    else:
+                        canvas.box("Metal5", x - CF_STRAP / 2, ring_top - 0.5, x + CF_STRAP / 2, m5.bottom + 0.5)
+
+        # Join the rows and Cf on TopMetal2 spines
+        inner = self.columns - 2
+        left = 1 + max(0, inner // 4 - 1)
+        spines = sorted({left, self.columns - 1 - left})
+        for column in spines:
+            x = draw.snap(cells[1, column]["MIM"].center().x)
+            ys = [draw.snap(cells[row, column]["MIM"].center().y)
+                  for row, first, last in segments if first <= column <= last]
+            for side, plates in enumerate(self.plates):
+                for plate in plates:
+                    top = plate["TopMetal1"]
+                    if top.left + TOP_VIA_PAD <= x - SPINE / 2 and x + SPINE / 2 <= top.right - TOP_VIA_PAD:
+                        ys.append(draw.snap(top.top - SPINE if side == 0 else top.bottom + SPINE))
+            for y in ys:
+                top_via(canvas, x, y)
+            canvas.box("TopMetal2", x - SPINE / 2, min(ys) - SPINE / 2, x + SPINE / 2, max(ys) + SPINE / 2)
+        missed = [segment for segment in segments if not any(segment[1] <= column <= segment[2]
+                                                             for column in spines)]
+        if missed:
+            raise ValueError(f"{NAME}: no TopMetal2 spine reaches the top-plate strips {missed}")
+
+        # Take each row's bottom plates down to Metal4 tracks, and the tracks to the lanes
+        right = cells[0, self.columns - 1]["Metal5"].right
+        self.lanes = {net: Lane(net, right + LANE_EDGE + index * BIT_LANE_PITCH)
+                      for index, net in enumerate(self.lane_nets)}
+        for row in range(1, self.rows - 1):
+            columns = range(1, self.columns - 1)
+            nets = [net for net in self.lane_nets if net in self.grid[row]]
+            dummies = [column for column in columns if self.grid[row][column] is None]
+            tracks = nets + ([self.vss] if dummies else [])
+            if len(tracks) > M4_TRACKS:
+                raise ValueError(f"{NAME}: row {row} of the capacitor needs {len(tracks)} Metal4 tracks")
+            # Spread the tracks over the plate, because neighbouring tracks of two bits couple them
+            plate = cells[row, 0]["Metal5"]
+            pitch = max(M4_PITCH, (plate.height() - 2 * M4_FIRST) / max(1, len(tracks) - 1))
+            ys = {net: draw.snap(plate.bottom + M4_FIRST + index * pitch) for index, net in enumerate(tracks)}
+            xs = {}
+            for column in columns:
+                net = self.grid[row][column] or self.vss
+                x = draw.snap(cells[row, column]["MIM"].center().x)
+                canvas.via(x, ys[net], "Metal4", "Metal5", columns=2)
+                xs.setdefault(net, []).append(x)
+            for net in nets:
+                lane = self.lanes[net]
+                canvas.wire("Metal4", [(min(xs[net]), ys[net]), (lane.x, ys[net])])
+                canvas.via(lane.x, ys[net], "Metal3", "Metal4")
+                lane.reach(ys[net])
+            if dummies:
+                x = draw.snap(cells[row, self.columns - 1]["MIM"].center().x)
+                canvas.wire("Metal4", [(min(xs[self.vss]), ys[self.vss]), (x, ys[self.vss])])
+                canvas.via(x, ys[self.vss], "Metal4", "Metal5", columns=2)
+
+        # Tie the ring to vss stacks at its left side
+        self.stacks = []
+        x = draw.snap(cells[0, 0]["Metal5"].left - VSS_STACK_CLEARANCE)
+        for row in sorted({min(2, self.rows - 2), max(1, self.rows - 3)}):
+            y = draw.snap(cells[row, 0]["MIM"].center().y)
+            canvas.via(x, y, "Metal1", "TopMetal1")
+            canvas.box("TopMetal1", x - TOP_WIDTH / 2, y - TOP_WIDTH / 2,
+                       cells[row, 0]["TopMetal1"].left + 1.0, y + TOP_WIDTH / 2)
+            canvas.box("Metal5", x, y - VSS_STRAP / 2, cells[row, 0]["Metal5"].left + 0.5, y + VSS_STRAP / 2)
+            self.stacks.append((x, y))
+        self.right = right + LANE_EDGE + len(self.lane_nets) * BIT_LANE_PITCH
+        return self
+
+
+# Trim switches
+
+class TrimRow:
+    """Trim transistors of one type, bit by bit, each bit in its own column.
+
+    Strips run to Metal2 tracks on the side away from the gates, vc on the
+    outermost one and every other net of a bit on a short track of its own;
+    the gate pads run to short tracks on the other side."""
+
+    def __init__(self, canvas, clusters, rail, vc, side):
+        self.clusters, self.rail, self.vc, self.side = clusters, rail, vc, side
+        self.cells = [[canvas.device_cell(device) for device in devices] for devices in clusters]
+        self.widths = [sum(canvas.extent(cell, "Activ").width() for cell in cells)
+                       + DEVICE_GAP * (len(cells) - 1) for cells in self.cells]
+        self.activ = max(canvas.extent(cell, "Activ").height() for cells in self.cells for cell in cells)
+        self.strip_nets, self.gate_nets = [], []
+        for devices in clusters:
+            strips, gates = [], []
+            for device in devices:
+                drain, gate, source = device.nodes[:3]
+                strips += [net for net in (drain, source) if net not in (rail, vc) and net not in strips]
+                if gate not in gates:
+                    gates.append(gate)
+            self.strip_nets.append(strips)
+            self.gate_nets.append(gates)
+        self.strip_tracks = 1 + max(len(nets) for nets in self.strip_nets)
+        self.gate_tracks = max(len(nets) for nets in self.gate_nets)
+        self.height = (2 * TRACK_EDGE + TRACK_FIRST + (self.strip_tracks - 1) * TRACK_PITCH + self.activ
+                       + GATE_FIRST + (self.gate_tracks - 1) * TRACK_PITCH)
+
+    def nets(self, index):
+        return self.strip_nets[index] + [net for net in self.gate_nets[index]
+                                         if net not in self.strip_nets[index]]
+
+    def draw(self, canvas, starts, bottom, top, connectors, points):
+        """Place the bits from x = starts[i] between ring edges bottom and top.
+
+        connectors maps (bit, net) to the x of its Metal3 connector; points
+        gathers the y of every track that a connector must reach."""
+        side = self.side
+        if side > 0:
+            far = draw.snap(bottom + TRACK_EDGE + TRACK_FIRST + (self.strip_tracks - 1) * TRACK_PITCH)
+            edge, ring_edge = draw.snap(far + self.activ), bottom
+        else:
+            far = draw.snap(top - TRACK_EDGE - TRACK_FIRST - (self.strip_tracks - 1) * TRACK_PITCH)
+            edge, ring_edge = draw.snap(far - self.activ), top
+
+        def strip_y(index):
+            return draw.snap(far - side * (TRACK_FIRST + index * TRACK_PITCH))
+
+        def gate_y(index):
+            return draw.snap(edge + side * (GATE_FIRST + index * TRACK_PITCH))
+
+        outlines, vc_xs = [], []
+        for index, (devices, cells) in enumerate(zip(self.clusters, self.cells)):
+            x = starts[index]
+            spans = {}
+            for device, cell in zip(devices, cells):
+                unit = Unit(canvas, device, x, edge, side)
+                outlines.append(unit.outline)
+                x = draw.snap(x + canvas.extent(cell, "Activ").width() + DEVICE_GAP)
+
+                # Run the strips to the rail or their tracks
+                for strip, net in zip(unit.strips, unit.nets):
+                    centre = draw.snap(strip.center().x)
+                    if net == self.rail:
+                        unit.drop(canvas, strip, ring_edge)
+                        continue
+                    y = strip_y(0 if net == self.vc else 1 + self.strip_nets[index].index(net))
+                    unit.drop(canvas, strip, y)
+                    canvas.via(centre, y, "Metal1", "Metal2")
+                    if net == self.vc:
+                        vc_xs.append(centre)
+                    else:
+                        spans.setdefault((net, y), []).append(centre)
+
+                # Run the gate pad to its track
+                gate = device.nodes[1]
+                y = gate_y(self.gate_nets[index].index(gate))
+                canvas.wire("Metal1", [(unit.gate.x, unit.gate.y), (unit.gate.x, y)])
+                canvas.via(unit.gate.x, y, "Metal1", "Metal2")
+                spans.setdefault((gate, y), []).append(unit.gate.x)
+
+            # Draw the short tracks out to their connectors
+            for (net, y), xs in spans.items():
+                x = connectors[index, net]
+                canvas.wire("Metal2", [(min(xs + [x]), y), (max(xs + [x]), y)], PAD_TRACK)
+                canvas.via(x, y, "Metal2", "Metal3")
+                points.setdefault((index, net), []).append(y)
+        canvas.box("ThickGateOx", *box_values(bound(outlines)))
+        return strip_y(0), vc_xs
+
+
+def trim_clusters(devices):
+    """Trim transistors by bit: NMOS (inverter, on switch, tie) and PMOS (inverter, tie)."""
+    bits = {}
+    for device in devices:
+        match = TRIM.match(device.name)
+        if match:
+            bits.setdefault(int(match.group(2)), {})[match.group(1).upper()] = device
+    nmos = [[bit[kind] for kind in ("NI", "NO", "NT") if kind in bit] for _, bit in sorted(bits.items())]
+    pmos = [[bit[kind] for kind in ("PI", "PT") if kind in bit] for _, bit in sorted(bits.items())]
+    return nmos, pmos
 
 
 def draw_block():
     ports, devices = draw.read_subckt(draw.NETLIST / f"{NAME}.spice", NAME)
     canvas = draw.Canvas(NAME)
+    canvas.layers["TopVia2"] = canvas.layout.layer(133, 0)
+    canvas.layers["TopMetal2"] = canvas.layout.layer(134, 0)
     draw.progress(f"{NAME}: {len(devices)} devices")
 
     # Sort the devices
-    pmos_groups = [group for group in (draw.group(devices, prefix) for prefix in PMOS_MIRROR) if group]
-    nmos_groups = [group for group in (draw.group(devices, prefix) for prefix in NMOS_MIRROR) if group]
-    caps = draw.group(devices, CAPACITOR)
-    placed = {device.name for group in pmos_groups + nmos_groups for device in group}
-    placed |= {cap.name for cap in caps}
+    pmos_groups = {letter: draw.group(devices, prefix) for letter, prefix in PMOS_GROUPS.items()}
+    nmos_groups = {letter: draw.group(devices, prefix) for letter, prefix in NMOS_GROUPS.items()}
+    caps = [device for device in devices if device.model == "cap_cmim"]
+    nmos_trim, pmos_trim = trim_clusters(devices)
+    placed = {device.name for group in list(pmos_groups.values()) + list(nmos_groups.values())
+              for device in group}
+    placed |= {device.name for device in caps}
+    placed |= {device.name for cluster in nmos_trim + pmos_trim for device in cluster}
     rest = [device for device in devices if device.name not in placed]
     pswitches = [device for device in rest if device.model == "sg13_hv_pmos"]
     nswitches = [device for device in rest if device.model == "sg13_hv_nmos"]
     stray = [device.name for device in rest if device not in pswitches + nswitches]
     if stray:
         raise ValueError(f"{NAME}: no place for {', '.join(stray)}")
-    vdd, vss = pmos_groups[0][0].nodes[3], nmos_groups[0][0].nodes[3]
-    top_net, bottom_net = caps[0].nodes
-    if any(cap.nodes != caps[0].nodes for cap in caps) or bottom_net != vss:
-        raise ValueError(f"{NAME}: the capacitor units must lie between {top_net} and {vss}")
+    pfirst = next(group[0] for group in pmos_groups.values() if group)
+    nfirst = next(group[0] for group in nmos_groups.values() if group)
+    vdd, vss = pfirst.nodes[3], nfirst.nodes[3]
+    capacitor = Capacitor(canvas, caps, vss)
+    top_net = capacitor.vc
 
-    parray, narray = Array(canvas, pmos_groups, vdd), Array(canvas, nmos_groups, vss)
+    parray = Array(canvas, "PMOS mirror", PMOS_ROWS, pmos_groups, vdd)
+    narray = Array(canvas, "NMOS mirror", NMOS_ROWS, nmos_groups, vss)
     pcolumn, ncolumn = Column(canvas, pswitches, vdd, top_net), Column(canvas, nswitches, vss, top_net)
-    for array in (parray, narray):
-        draw.progress(f"{NAME}: {array.template.name[:4]} rows " + " / ".join(
-            " ".join(device.name[3:] if device else "-" for device in row) for row in array.grid))
+    for array, title in ((parray, "PMOS mirror"), (narray, "NMOS mirror")):
+        draw.progress(f"{NAME}: {title} rows {array.text}")
 
     # Assign lanes left and right of the mirrors
     switch_nets = unique(pcolumn.left_nets() + ncolumn.left_nets())
@@ -419,9 +756,26 @@ def draw_block():
     lanes[top_net] = Lane(top_net, x_cap)
     x_ring = draw.snap(x_cap + LANE_EDGE)
 
+    # Lay out the trim columns right of the mirrors
+    ntrim = TrimRow(canvas, nmos_trim, vss, top_net, 1)
+    ptrim = TrimRow(canvas, pmos_trim, vdd, top_net, -1)
+    x_vc = draw.snap(x_ring + RING + TRIM_GAP / 2)
+    x_trim = draw.snap(x_ring + 2 * RING + TRIM_GAP)
+    starts, connectors = [], {}
+    x = draw.snap(x_trim + MARGIN)
+    for index in range(len(nmos_trim)):
+        starts.append(x)
+        nets = unique(ntrim.nets(index) + ptrim.nets(index))
+        for order, net in enumerate(nets):
+            connectors[index, net] = draw.snap(x + CONNECTOR_FIRST + order * CONNECTOR_PITCH)
+        width = max(ntrim.widths[index], ptrim.widths[index],
+                    CONNECTOR_FIRST + (len(nets) - 1) * CONNECTOR_PITCH + CONNECTOR_FIRST)
+        x = draw.snap(x + width + BIT_GAP)
+    x_trim_ring = draw.snap(x - BIT_GAP + MARGIN)
+
     # Draw the NMOS region
     draw.progress(f"{NAME}: NMOS mirror and switches")
-    n_top = draw.snap(max(narray.height, ncolumn.height))
+    n_top = draw.snap(max(narray.height, ncolumn.height, ntrim.height))
     points = {}
     narray.draw(canvas, draw.snap(x_array + (span - narray.width) / 2), 0, n_top, lanes, points)
     ncolumn.draw(canvas, x_switch, 0, x_ring, lanes)
@@ -430,42 +784,81 @@ def draw_block():
     # Draw the PMOS region
     draw.progress(f"{NAME}: PMOS mirror and switches")
     p_bottom = draw.snap(n_top + 2 * RING + RING_GAP)
-    p_top = draw.snap(p_bottom + max(parray.height, pcolumn.height))
+    p_top = draw.snap(p_bottom + max(parray.height, pcolumn.height, ptrim.height))
     points = {}
     parray.draw(canvas, draw.snap(x_array + (span - parray.width) / 2), p_bottom, p_top, lanes, points)
     pcolumn.draw(canvas, x_switch, p_bottom, x_ring, lanes)
     canvas.tap_ring("n", 0, p_bottom, x_ring, p_top, RING)
 
-    # Draw the capacitor and take its top plate down to the lane
-    draw.progress(f"{NAME}: C0 from {len(caps)} MIM units")
+    # Draw the trim switches in rings of their own, strapped to the mirrors' rings
+    draw.progress(f"{NAME}: trim switches of {len(nmos_trim)} bits")
+    trim_points = {}
+    vc_ys = []
+    for row, bottom, top, kind in ((ntrim, 0, n_top, "p"), (ptrim, p_bottom, p_top, "n")):
+        y, xs = row.draw(canvas, starts, bottom, top, connectors, trim_points)
+        canvas.wire("Metal2", [(x_vc, y), (max(xs + [x_vc]), y)], PAD_TRACK)
+        canvas.via(x_vc, y, "Metal2", "Metal3")
+        vc_ys.append(y)
+        canvas.tap_ring(kind, x_trim, bottom, x_trim_ring, top, RING)
+        middle = draw.snap((bottom + top) / 2)
+        canvas.box("Metal1", x_ring + RING - 0.1, middle - 0.5, x_trim - RING + 0.1, middle + 0.5)
+
+    # Place the capacitor above, with room for the bit lanes to reach the trim columns
     y_stack = draw.snap(p_top + RING + WELL_PAST_TAP + STACK_CLEARANCE)
-    plate, bottom_plate = draw_capacitors(canvas, caps, x_cap + TOP_WIDTH / 2 + 1.0,
-                                          draw.snap(y_stack + TOP_WIDTH / 2 + 1.0))
+    y_jog = draw.snap(p_top + RING + WELL_PAST_TAP + JOG_CLEARANCE)
+    jogs = {net: draw.snap(y_jog + index * JOG_PITCH) for index, net in enumerate(capacitor.lane_nets)}
+    y_cap = draw.snap(max(y_stack + TOP_WIDTH / 2 + 1.0 + MIM_ENCLOSURE,
+                          y_jog + len(jogs) * JOG_PITCH + JOG_CLEARANCE + MIM_ENCLOSURE))
+    fixed_cell = canvas.device_cell(capacitor.fixed[0][0])
+    xc = draw.snap(x_cap - CF_GAP / 2 - canvas.extent(fixed_cell, "TopMetal1").left - TOP_WIDTH)
+    draw.progress(f"{NAME}: capacitor from {len(caps)} MIM plates")
+    for line in capacitor.text():
+        draw.progress(f"{NAME}: capacitor {line}")
+    capacitor.draw(canvas, xc, y_cap)
+
+    # Take the top plate down to the vc lane, and join the trim ties there
+    plate = next(plate["TopMetal1"] for plate in capacitor.plates[0]
+                 if plate["TopMetal1"].left + TOP_WIDTH / 2 <= x_cap <= plate["TopMetal1"].right - TOP_WIDTH / 2)
     canvas.via(x_cap, y_stack, "Metal2", "TopMetal1")
     canvas.wire("TopMetal1", [(x_cap, y_stack), (x_cap, plate.bottom + TOP_WIDTH)], TOP_WIDTH)
     lanes[top_net].reach(y_stack)
+    canvas.wire("Metal3", [(x_vc, min(vc_ys)), (x_vc, y_stack)])
+    canvas.wire("Metal3", [(x_cap, y_stack), (x_vc, y_stack)])
     for lane in lanes.values():
         lane.draw(canvas)
+
+    # Join each bit's tracks on Metal3, the bit lanes through Metal4 jogs
+    labels = {}
+    for (index, net), ys in trim_points.items():
+        x = connectors[index, net]
+        if net in capacitor.lanes and capacitor.lanes[net].ys:
+            lane = capacitor.lanes[net]
+            y = jogs[net]
+            canvas.via(x, y, "Metal3", "Metal4")
+            canvas.via(lane.x, y, "Metal3", "Metal4")
+            canvas.wire("Metal4", [(x, y), (lane.x, y)])
+            lane.reach(y)
+            ys = ys + [y]
+        if len(ys) == 1:
+            ys = ys + [ys[0] + 1.0]
+        canvas.wire("Metal3", [(x, min(ys)), (x, max(ys))])
+        labels.setdefault(net, (x, draw.snap((min(ys) + max(ys)) / 2)))
+    for lane in capacitor.lanes.values():
+        canvas.wire("Metal3", [(lane.x, min(lane.ys)), (lane.x, max(lane.ys))])
 
     # Ring the block with substrate ties
     drawn = canvas.top.dbbox()
     inner = pya.DBox(drawn.left - MARGIN, -RING - MARGIN, drawn.right + MARGIN, drawn.top + MARGIN)
     canvas.tap_ring("p", *box_values(inner), RING)
 
-    # Strap the NMOS ring to the block ring
-    for x in (x_ring * 0.25, x_ring * 0.5, x_ring * 0.75):
+    # Strap the NMOS rings to the block ring
+    for x in (x_ring * 0.25, x_ring * 0.5, x_ring * 0.75, (x_trim + x_trim_ring) / 2):
         x = draw.snap(x)
         canvas.box("Metal1", x - 1.0, inner.bottom, x + 1.0, -RING)
 
-    # Tie the bottom plate to the block ring
-    # Straps stay narrow, because Metal5 wider than 30 um needs slits (Slt.c.M5).
-    x_tie = draw.snap(inner.left - RING / 2)
-    y = bottom_plate.bottom + TIE_PITCH / 2
-    while y < bottom_plate.top - TIE_WIDTH:
-        y = draw.snap(y)
-        canvas.box("Metal5", x_tie - RING / 2, y - TIE_WIDTH / 2, bottom_plate.left, y + TIE_WIDTH / 2)
-        canvas.via(x_tie, y, "Metal1", "Metal5", rows=2)
-        y += TIE_PITCH
+    # Tie the capacitor's ring to the block ring
+    for x, y in capacitor.stacks:
+        canvas.wire("Metal1", [(inner.left, y), (x, y)], VSS_STRAP)
 
     # Label the ports
     for net in ports:
@@ -476,6 +869,8 @@ def draw_block():
         elif net in lanes and lanes[net].ys:
             lane = lanes[net]
             canvas.label(net, "Metal2", lane.x, draw.snap((min(lane.ys) + max(lane.ys)) / 2))
+        elif net in labels:
+            canvas.label(net, "Metal3", *labels[net])
         else:
             raise ValueError(f"{NAME}: port {net} has no wire to label")
 

@@ -1,6 +1,5 @@
 # vfc_vtoi layout
 
-import math
 from collections import Counter
 
 import draw
@@ -66,67 +65,31 @@ def dummy_part(canvas, device, rail):
     return Part(canvas, cell, rail, rail, rail)
 
 
-# Common-centroid placement
-
-def centroid(count_a, count_b, rows=1):
-    """Grid of 'a', 'b' and None (dummy), point-symmetric where the counts allow."""
-    width = math.ceil((count_a + count_b) / rows)
-    centre_x, centre_y = (width - 1) / 2, (rows - 1) / 2
-    cells = sorted(((r, c) for r in range(rows) for c in range(width)),
-                   key=lambda rc: (abs(rc[1] - centre_x), abs(rc[0] - centre_y), rc))
-    pairs, seen = [], set()
-    for row, column in cells:
-        if (row, column) in seen:
-            continue
-        mirror = (rows - 1 - row, width - 1 - column)
-        seen.update({(row, column), mirror})
-        pairs.append(sorted({(row, column), mirror}))
-
-    grid = [[None] * width for _ in range(rows)]
-    left = {"a": count_a, "b": count_b}
-    odd = [name for name in ("a", "b") if left[name] % 2]
-    free = []
-    turn = 0
-    for pair in pairs:
-        # an odd unit of each device takes the centre
-        if odd and (len(pair) == 1 or len(odd) == 2):
-            for (row, column), name in zip(pair, list(odd)):
-                grid[row][column] = name
-                left[name] -= 1
-                odd.remove(name)
-            continue
-        wanted = "a" if turn % 4 in (0, 3) else "b"
-        if left[wanted] < 2:
-            wanted = "b" if wanted == "a" else "a"
-        if len(pair) == 1 or left[wanted] < 2:
-            free.extend(pair)
-            continue
-        for row, column in pair:
-            grid[row][column] = wanted
-        left[wanted] -= 2
-        turn += 1
-
-    # what is left takes the free places nearest the centre
-    for name in ("a", "b"):
-        for _ in range(left[name]):
-            row, column = free.pop(0)
-            grid[row][column] = name
-    return grid
+# Matched rows, read left to right: D a dummy, A and B the two devices
+PAIR_ROW = "D B A A B B A A B B A A B B A A B B A A B D"
+PAIR = {"A": "XAMP.XMP1", "B": "XAMP.XMP2"}
+LOAD_ROW = "D B A A B D"
+LOAD = {"A": "XAMP.XMN1", "B": "XAMP.XMN2"}
 
 
-def matched_rows(canvas, device_a, device_b, rail, rows=1):
-    """Parts of each row of single-finger units, with a dummy at both ends of every row."""
-    if finger(device_a) != finger(device_b):
-        raise ValueError(f"{device_a.name} and {device_b.name} differ in finger size")
-    grid = centroid(fingers(device_a), fingers(device_b), rows)
-    units = {"a": unit_part(canvas, device_a), "b": unit_part(canvas, device_b)}
-    dummy = dummy_part(canvas, device_a, rail)
-    result = []
-    for line in grid:
-        result.append([dummy] + [units[name] if name else dummy for name in line] + [dummy])
-        draw.progress(f"{device_a.name}/{device_b.name} row: "
-                      + " ".join("D" if name is None else name.upper() for name in [None] + line + [None]))
-    return result
+def matched_row(canvas, pattern, devices, rail):
+    """Parts of a row of single-finger units laid out as pattern.
+
+    A netlist whose finger counts differ from the pattern gets a plain row with a
+    dummy at each end, and a note."""
+    letters = pattern.split()
+    counts = {letter: letters.count(letter) for letter in devices}
+    if any(counts[letter] != fingers(device) for letter, device in devices.items()):
+        names = "/".join(device.name for device in devices.values())
+        draw.progress(f"note: {names} row is not common-centroid, its finger counts "
+                      f"{', '.join(str(fingers(device)) for device in devices.values())} "
+                      f"do not fit '{pattern}'")
+        letters = ["D"] + [letter for letter, device in devices.items()
+                           for _ in range(fingers(device))] + ["D"]
+    units = {letter: unit_part(canvas, device) for letter, device in devices.items()}
+    dummy = dummy_part(canvas, next(iter(devices.values())), rail)
+    draw.progress(f"{'/'.join(device.name for device in devices.values())} row: {' '.join(letters)}")
+    return [dummy if letter == "D" else units[letter] for letter in letters]
 
 
 # Rows of transistors with their Metal2 tracks
@@ -283,12 +246,12 @@ def draw_block():
         return named.pop(name.upper())
 
     # input pair and mirror load as common-centroid rows, the other transistors beside them
-    pair = matched_rows(canvas, take("XAMP.XMP1"), take("XAMP.XMP2"), vdd)
-    mirror = matched_rows(canvas, take("XAMP.XMN1"), take("XAMP.XMN2"), vss)
-    pair[-1] += [whole_part(canvas, take(name)) for name in ("XAMP.XMP0", "XAMP.XMP3", "XAMP.XMP4")]
-    mirror[-1] += [whole_part(canvas, take(name)) for name in ("XAMP.XMN3", "XMF")]
-    pmos = [Row(canvas, parts) for parts in pair]
-    nmos = [Row(canvas, parts) for parts in mirror]
+    pair = matched_row(canvas, PAIR_ROW, {letter: take(name) for letter, name in PAIR.items()}, vdd)
+    load = matched_row(canvas, LOAD_ROW, {letter: take(name) for letter, name in LOAD.items()}, vss)
+    pair += [whole_part(canvas, take(name)) for name in ("XAMP.XMP0", "XAMP.XMP3", "XAMP.XMP4")]
+    load += [whole_part(canvas, take(name)) for name in ("XAMP.XMN3", "XMF")]
+    pmos = [Row(canvas, pair)]
+    nmos = [Row(canvas, load)]
     nregion = Region(canvas, "p", vss, nmos)
     pregion = Region(canvas, "n", vdd, pmos)
 

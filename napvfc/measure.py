@@ -146,12 +146,22 @@ def measure_psens(folder):
             ("sensitivity_pct_per_v", sensitivity)]
 
 
+def measure_trim_range(folder):
+    figures = []
+    for code in (0, 127):
+        table = read_run("trim_range", folder / f"trim_code{code}.txt", [FOUT, RESET_N])
+        falling, _ = falling_after_release(table)
+        figures.append((f"f_code{code}_khz", frequency(falling, 2, 4) / 1e3))
+    return figures
+
+
 BENCHES = {
     "fullscale": measure_fullscale,
     "psens": measure_psens,
     "startup": measure_startup,
     "transfer": measure_transfer,
     "transfer15": partial(measure_transfer, bench="transfer15"),
+    "trim_range": measure_trim_range,
 }
 
 

@@ -59,7 +59,7 @@ def edit_column(path, column, change):
 
 # Figures of the synthetic cases
 
-@pytest.mark.parametrize("bench", ["fullscale", "startup", "transfer", "transfer15", "psens"])
+@pytest.mark.parametrize("bench", ["fullscale", "startup", "transfer", "transfer15", "psens", "trim_range"])
 def test_bench_figures(tmp_path, bench):
     folder = copy_case(tmp_path, bench)
     result = run(bench, folder)
@@ -115,7 +115,7 @@ def test_unknown_bench_fails(tmp_path):
     assert result.returncode != 0 and result.stdout == ""
 
 
-@pytest.mark.parametrize("bench", ["fullscale", "startup", "transfer", "transfer15", "psens"])
+@pytest.mark.parametrize("bench", ["fullscale", "startup", "transfer", "transfer15", "psens", "trim_range"])
 def test_missing_file_fails(tmp_path, bench):
     assert_fails(run(bench, tmp_path), "txt")
 
@@ -223,3 +223,21 @@ def test_fullscale_from_ngspice(tmp_path):
     assert figures(result.stdout) == pytest.approx(
         {"f_khz": 400.0, "duty_pct": 40.4, "idd_ua": 196.68, "f_core_khz": 400.0,
          "core_high_v": 1.2}, rel=1e-6)
+
+
+def test_trim_range_without_code127_fails(tmp_path):
+    folder = copy_case(tmp_path, "trim_range")
+    (folder / "trim_code127.txt").unlink()
+    assert_fails(run("trim_range", folder), "trim_code127.txt")
+
+
+def test_trim_range_keeps_codes_apart(tmp_path):
+    # Swap the two records, so a figure taken from the wrong file shows
+    folder = copy_case(tmp_path, "trim_range")
+    low, high = folder / "trim_code0.txt", folder / "trim_code127.txt"
+    text_low, text_high = low.read_text(), high.read_text()
+    low.write_text(text_high)
+    high.write_text(text_low)
+    measured = figures(run("trim_range", folder).stdout)
+    assert measured["f_code0_khz"] == pytest.approx(305.188, rel=1e-5)
+    assert measured["f_code127_khz"] == pytest.approx(535.714, rel=1e-5)

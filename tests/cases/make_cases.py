@@ -212,9 +212,32 @@ def make_psens():
         "f_khz_lo": f_lo / 1e3, "f_khz_hi": f_hi / 1e3, "sensitivity_pct_per_v": sensitivity})
 
 
+def make_trim_range():
+    folder = HERE / "trim_range"
+    folder.mkdir(exist_ok=True)
+
+    # Code 0 fast and code 127 slow, with unequal periods inside each record
+    release = 2.0 * US
+    periods = {0: np.array([1.86, 1.87, 1.85, 1.88, 1.86]) * US,
+               127: np.array([3.31, 3.27, 3.30, 3.26, 3.29]) * US}
+    figures = {}
+    for code in (0, 127):
+        highs_pairs, falls = converter_edges(
+            release, release + 0.6 * US, periods[code], 0.5 * np.append(periods[code], periods[code][-1]))
+        figures[f"f_code{code}_khz"] = 3 / (falls[4] - falls[1]) / 1e3
+        stop = falls[-1] + 0.5 * US
+        fout = pulses(highs_pairs)
+        rst = reset_corners(release)
+        grid = time_grid(stop, fout, rst)
+        write_wrdata(folder / f"trim_code{code}.txt", {
+            "time": grid, "v(fout)": sample(fout, grid, LOW), "v(rst_n)": sample(rst, grid, LOW)})
+    write_expected(folder, figures)
+
+
 if __name__ == "__main__":
     make_fullscale()
     make_startup()
     make_transfer()
     make_transfer15()
     make_psens()
+    make_trim_range()

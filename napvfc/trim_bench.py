@@ -1,0 +1,148 @@
+"""Trim search bench"""
+
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from napvfc.decks import prepare, print_figures, signoff_files, simulate
+from napvfc.errors import MeasurementError
+from napvfc.measure import falling_after_release
+from napvfc.model_bench import BENCH
+from napvfc.waveform import frequency
+from napvfc.wrdata import read_wrdata
+
+TARGET_HZ = 400e3
+CODES = 128
+MSB = 64
+CARRY = (63, 64)
+
+# Run length: release at 2 us, then falling edge 4 with 30% to spare
+RELEASE_S = 2e-6
+EDGES_NEEDED = 4.5
+SPARE = 1.3
+
+# Lowest frequencies at the end codes over the corners and crossings, with margin
+SLOWEST_END_HZ = {0: 380e3, 127: 200e3}
+
+
+def progress(message):
+    print(f"trim: {message}", file=sys.stderr, flush=True)
+
+
+def pins(code):
+    """Trim pin levels for a code: the MSB pin is inverted, so all-low pins give 64."""
+    if not 0 <= code < CODES or int(code) != code:
+        raise MeasurementError(f"code {code} is outside 0 to {CODES - 1}")
+    return [(code ^ MSB) >> bit & 1 for bit in range(7)]
+
+
+def interpolate(period_low, period_high, target_period):
+    """Code whose period is the target, with the period linear in the code from 0 to 127."""
+    step = (period_high - period_low) / (CODES - 1)
+    if step <= 0:
+        raise MeasurementError(
+            f"the period at code 127 ({period_high * 1e6:.4g} us) is not longer than at "
+            f"code 0 ({period_low * 1e6:.4g} us)")
+    return (target_period - period_low) / step
+
+
+def neighbours(estimate):
+    """The code nearest the estimate and the one on the estimate's other side."""
+    nearest = int(round(estimate))
+    if not 0 <= nearest < CODES:
+        raise MeasurementError(
+            f"the target needs code {estimate:.1f}, outside 0 to {CODES - 1}: the trim cannot reach it")
+    other = nearest + 1 if estimate > nearest else nearest - 1
+    return [nearest] + ([other] if 0 <= other < CODES else [])
+
+
+def best_code(frequencies, target=TARGET_HZ):
+    """Code whose frequency is nearest the target, the lower code on a tie."""
+    if not frequencies:
+        raise MeasurementError("no code was run")
+    return min(sorted(frequencies), key=lambda code: abs(frequencies[code] - target))
+
+
+def carry_step(frequencies):
+    """Fall of frequency from code 63 to 64, in % of the frequency at 64."""
+    low, high = (frequencies[code] for code in CARRY)
+    return (low - high) / high * 100
+
+
+class Search:
+    def __init__(self, folder, header, netlist):
+        self.folder, self.header, self.netlist = folder, header, netlist
+        self.frequencies = {}
+
+    def run(self, code, stop):
+        """Frequency at 0.8 V input over periods 2 to 4 after release."""
+        folder = self.folder / f"code_{code:03d}"
+        folder.mkdir(exist_ok=True)
+        settings = {f"pin{bit}": level for bit, level in enumerate(pins(code))}
+        settings["stop_time"] = stop
+        deck = prepare(BENCH / "trim.spice", folder / "trim.sp", self.header, self.netlist, settings)
+        simulate(deck, progress)
+        table = read_wrdata(folder / "trim.txt", ["v(fout)", "v(rst_n)"])
+        falling, _ = falling_after_release(table)
+        f = frequency(falling, 2, 4)
+        progress(f"code {code}: {f / 1e3:.3f} kHz")
+        return f
+
+    def measure(self, codes, slowest_hz):
+        """Run the codes not yet run, two at a time, each long enough for slowest_hz."""
+        codes = [code for code in dict.fromkeys(codes) if code not in self.frequencies]
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            results = list(pool.map(lambda code: self.run(code, run_length(slowest_hz(code))), codes))
+        self.frequencies.update(zip(codes, results))
+
+
+def run_length(slowest_hz):
+    return RELEASE_S + SPARE * EDGES_NEEDED / slowest_hz
+
+
+def run(folder, header, netlist):
+    search = Search(folder, header, netlist)
+
+    # Bracket the target with the end codes
+    search.measure([0, CODES - 1], SLOWEST_END_HZ.get)
+    f_low, f_high = search.frequencies[0], search.frequencies[CODES - 1]
+    estimate = interpolate(1 / f_low, 1 / f_high, 1 / TARGET_HZ)
+    progress(f"interpolated code {estimate:.2f}")
+
+    # Try the nearest code, its neighbour and the major carry
+    candidates = neighbours(estimate)
+    search.measure(candidates + list(CARRY), lambda code: min(f_high, TARGET_HZ))
+    code = best_code({candidate: search.frequencies[candidate] for candidate in candidates})
+    f_trimmed = search.frequencies[code]
+
+    return [
+        ("code", code),
+        ("code_interpolated", estimate),
+        ("f_trimmed_khz", f_trimmed / 1e3),
+        ("trim_error_pct", (f_trimmed - TARGET_HZ) / TARGET_HZ * 100),
+        ("carry_step_pct", carry_step(search.frequencies)),
+        ("f_code0_khz", f_low / 1e3),
+        ("f_code127_khz", f_high / 1e3),
+        ("f_code63_khz", search.frequencies[63] / 1e3),
+        ("f_code64_khz", search.frequencies[64] / 1e3),
+    ]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m napvfc.trim_bench",
+        description="Find the trim code that sets 400 kHz at 0.8 V input, and the carry step.")
+    parser.parse_args(argv)
+
+    # Measure everything before printing a figure
+    try:
+        figures = run(*signoff_files())
+    except MeasurementError as exc:
+        print(f"error: trim: {exc}", file=sys.stderr)
+        return 1
+    print_figures("trim", figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

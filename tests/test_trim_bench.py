@@ -1,0 +1,63 @@
+"""Trim search arithmetic"""
+
+import pytest
+
+from napvfc.errors import MeasurementError
+from napvfc.trim_bench import best_code, carry_step, interpolate, neighbours, pins
+
+
+def test_all_low_pins_are_code_64():
+    print("checking the pin word of codes 64, 0, 127 and 57")
+    assert pins(64) == [0] * 7
+    assert pins(0) == [0, 0, 0, 0, 0, 0, 1]
+    assert pins(127) == [1, 1, 1, 1, 1, 1, 0]
+    assert pins(57) == [1, 0, 0, 1, 1, 1, 1]
+
+
+@pytest.mark.parametrize("code", [-1, 128, 3.5])
+def test_code_outside_range_fails(code):
+    with pytest.raises(MeasurementError, match="outside 0 to 127"):
+        pins(code)
+
+
+def test_interpolation_is_linear_in_period():
+    # Periods of 1.8 us at code 0 and 3.3 us at code 127
+    assert interpolate(1.8e-6, 3.3e-6, 2.5e-6) == pytest.approx(127 * 0.7 / 1.5)
+    assert interpolate(1.8e-6, 3.3e-6, 1.8e-6) == pytest.approx(0)
+    assert interpolate(1.8e-6, 3.3e-6, 3.3e-6) == pytest.approx(127)
+
+
+def test_interpolation_with_swapped_ends_fails():
+    with pytest.raises(MeasurementError, match="not longer"):
+        interpolate(3.3e-6, 1.8e-6, 2.5e-6)
+
+
+def test_neighbours_take_the_other_side():
+    assert neighbours(57.3) == [57, 58]
+    assert neighbours(57.7) == [58, 57]
+    assert neighbours(0.2) == [0, 1]
+    assert neighbours(126.9) == [127, 126]
+
+
+@pytest.mark.parametrize("estimate", [-0.6, 127.6, 300.0])
+def test_unreachable_target_fails(estimate):
+    with pytest.raises(MeasurementError, match="cannot reach"):
+        neighbours(estimate)
+
+
+def test_best_code_in_both_orders():
+    assert best_code({57: 400.5e3, 58: 398.9e3}) == 57
+    assert best_code({58: 398.9e3, 57: 400.5e3}) == 57
+    assert best_code({57: 401.3e3, 58: 399.6e3}) == 58
+    assert best_code({58: 399.6e3, 57: 401.3e3}) == 58
+
+
+def test_best_code_of_nothing_fails():
+    with pytest.raises(MeasurementError):
+        best_code({})
+
+
+def test_carry_step_sign():
+    # The frequency falls as the code rises, so a healthy carry is positive
+    assert carry_step({63: 390.0e3, 64: 387.0e3}) == pytest.approx(3 / 387 * 100)
+    assert carry_step({63: 387.0e3, 64: 390.0e3}) == pytest.approx(-3 / 390 * 100)
