@@ -273,3 +273,122 @@ that showed it.
      - low
      - CTS_BUF_DISTANCE of 20, which leaves no fanout, slew or capacitance violator
      - bench counter_flow, rows counter_setup, counter_hold and counter_routing
+
+Review of the landed converter, and of the trim and drawing plan
+----------------------------------------------------------------
+
+After the model, the counter and the datasheet had landed, the converter as built was
+read again by subject (circuit and waveforms, layout and extraction, model and
+documents, counter and flow), with single bench runs and short scratch decks where a
+claim needed one, and stress cases outside the benches (reset in mid-ramp, 0 V and
+over-range input, input and supply steps, a slow supply ramp) were run on the extracted
+core at three corners. The stress cases recovered every time. The plan's trim and
+drawing sections were then read against the specification by hand calculation and
+fixed before the work started.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 32 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The jitter estimate added the two comparators' terms as independent, but a
+       crossing's noise also sets where the next ramp starts, so it read about 1.6
+       times low (4.54 ns rms in a seeded Monte Carlo of the ideal ramp at tt and
+       0.1 V, 2.88 ns from the old formula)
+     - high
+     - :math:`\sigma_T^2 = \sigma_t^2 (1/s_u + 1/s_d)^2 + \sigma_b^2 (1/s_u^2 + 1/s_d^2)`
+       for rising-to-rising periods, the terms swapped for falling-to-falling, with the
+       sources it leaves out named
+     - a known-answer test against a seeded Monte Carlo of the ideal ramp oscillator
+       (tests/test_model.py)
+   * - A constant reversal intercept left half-period residuals of −7.1 and +6.0 ns at
+       ff_hot, and the model's eight-point linearity read 0.19 to 0.23% of full scale
+       against the transistors' 0.13 to 0.18%
+     - high
+     - each intercept fitted as a function of the forced current over at least four
+       currents from 0.8 to 10 uA, its largest residual printed and bounded at 1 ns
+     - project rows model_fit_residual and model_linearity at every corner
+   * - The datasheet lacked figures that an integrator designs with (pin loads, ibias
+       compliance, reset current, input beyond the range, rst_n width, fout edges,
+       area)
+     - medium
+     - open: added with the drawn converter
+     - not covered yet
+   * - The charge-mirror fault was described as halving the NMOS mirror, while its
+       patch removes two of the four PMOS units of the charge copy
+     - low
+     - the README and the design failures describe the patch
+     - the fault charge_mirror_half
+   * - The flow's violation figure counts no slew, capacitance or fanout violator
+     - high
+     - open: counted with the drawn converter
+     - not covered yet
+   * - The flow was called stock, while it replaces platform steps and stops at
+       routing
+     - low
+     - open: described as it is with the drawn converter
+     - not covered yet
+   * - One count in the shortest gate is 0.79% of full scale (126 counts at 385 kHz)
+     - medium
+     - the trim is searched with the project's period extractor, not the counter, and
+       the datasheet names gate_sel 2 or more for a production trim; the full
+       resolution table is open
+     - bench trim; datasheet, section Trim
+   * - The signed-off phase margin is a closed-loop estimate about 3 degrees above a
+       true loop cut (65.3 against 62.4 degrees at ff_hot, 0.1 V, schematic)
+     - high
+     - open: a loop-cut row between separate amp and gate ports of vfc_vtoi
+     - not covered yet
+   * - The loop delay, the largest linearity term of the error budget, is gated by no
+       row
+     - medium
+     - open: rows on the loop delay at 8 uA with the drawn converter
+     - not covered yet
+   * - Wiring figures held resistor bodies (257 of the 514.5 fF of vfc_vtoi), and the
+       "second-stage input" figure was on the load's diode node
+     - medium
+     - figures quoted without body nodes, net names corrected
+     - README and the findings of the layout work
+   * - The layout scripts were general placers that returned a non-centroid row for
+       odd counts without a word
+     - medium
+     - every matched row written literally in its block's script; a plain row with a
+       printed note where the netlist's counts differ
+     - tests/test_layout.py: the product build prints no note, a build without the
+       MSB units or with half the charge copy prints it and still writes the GDS
+   * - ``make transfer`` on a fresh clone stopped at a missing GDS
+     - medium
+     - ``make transfer`` draws the layouts first
+     - the README's commands run on a fresh clone
+   * - A trim search through the counter could not resolve one code (±0.76% a count
+       at 400 kHz in the shortest gate) and would cost about 310 CPU minutes
+     - high
+     - the search measures periods with the project's extractor: codes 0 and 127, the
+       interpolated code and its neighbour, then codes 63 and 64
+     - bench trim, rows trim_error and carry_step
+   * - A flat extracted vfc_vtoi has no place for a series probe at the loop cut, and a
+       drawn vfc_vwc no longer shows each comparator's own current
+     - high
+     - open: separate ports amp and gate on vfc_vtoi with the drawn converter; no row
+       on a comparator's own current
+     - not covered yet
+   * - The trim range left out fixed capacitance (about 90 fF of comparator gates,
+       switches and wiring, and the off units), so code 0 could miss 412 kHz
+     - medium
+     - Cf of four 1.78 pF plates and units of 44.6 fF, giving about 7.3 to 12.9 pF;
+       trim_range also run at the slowest and the fastest crossing
+     - project rows trim_range_code0 and trim_range_code127 at every corner;
+       ``make crossings``
+   * - The level shifter's hardest flip was placed at ss_cold, while the supplies are
+       independent and the PMOS is strongest at sf, -40 C, 3.6 V
+     - medium
+     - pull-downs sized for a ratio of at least 2 there
+     - row trim_ratio of vfc_trim at its fourth corner sf_cold
+   * - vfc_trim was never to be drawn, so every converter row would stay on the
+       schematic of a cell
+     - medium
+     - vfc_trim drawn with its own configuration of kind analog
+     - ``signoff run signoff/vfc_trim.toml``

@@ -110,10 +110,51 @@ runs started together all passed.
 Model bench stopped under the charge-mirror fault
 -------------------------------------------------
 The first sign-off run with the model bench did not catch the fault
-charge_mirror_half_model. With the NMOS charge mirror halved, the converter's period
+charge_mirror_half_model. With two of the four PMOS units of the charge copy
+removed, the converter's period
 is about 1.5 times the nominal one, while the model bench ran each input of the
 converter for 1.3 times 2.5 nominal periods. At tt the run ended with two falling edges
 of fout after release where period 2 needs three, so the bench exited with an error and
 printed no figure, which counts as no catch. The bench now fits the model from its
 block runs first and runs the converter for 1.3 times the time to falling edge 3 that
 the model predicts, so a slow circuit gets a longer run.
+
+Trim array coupled the bits
+---------------------------
+The first drawing of the trim array placed the units as a checkerboard by bit, with
+Metal4 tracks under the plates of other bits. ``signoff extract signoff/vfc_cdc.toml
+vfc_cdc`` showed 147 fF between b5 and b6, which bends the code line by about seven
+codes at mid-scale, because a unit's coupling to another bit is switched with that bit.
+Bits 5 and 6 now fill whole rows, bits 0 to 4 share the two centre rows in
+point-symmetric pairs, the Metal4 tracks are spread over each plate and the units stand
+2.0 um apart. b6 now couples 22 fF to the other bits. Metal5 shields on vss between
+the bits were tried as well and cut the coupling to 12 fF, but they raised the bottom
+plates' capacitance at code 0 from 180 to 570 fF, which would take most of the trim
+range, so they were removed.
+
+Bit lanes of the trim array on the wrong metal
+----------------------------------------------
+The array's Metal4 tracks were joined through Via3 to lanes drawn by the shared lane
+helper, which draws on Metal2. LVS of vfc_cdc then found 22 capacitor groups against 8
+and 29 unmatched nets. The capacitor lanes are drawn on Metal3.
+
+Metal2 notches between via pads
+-------------------------------
+In vfc_trim and in the trim transistors of vfc_cdc, Metal2 tracks 0.3 um wide ran
+between via pads 0.4 um wide that stood 0.18 to 0.195 um apart, which left notches
+under the Metal2 space rule (M2.b: 42 errors in vfc_trim, 50 in vfc_cdc). Those tracks
+are drawn as wide as the pads, 0.4 um.
+
+Fault build stopped on another block's script
+---------------------------------------------
+The planted fault of vfc_trim was first built with ``make layout``, which draws every
+block, and its build stopped in a half-edited script of another block, so the fault
+counted as not caught. ``make layout CELLS=NAME`` draws the named blocks alone, and
+each fault builds only the block it touches.
+
+Values lost between ngspice analyses
+------------------------------------
+The first latch-ratio deck of vfc_trim kept a figure of one dc analysis in a vector
+and used it after the next analysis, where it no longer existed ("RHS invalid"). Each
+half of a bit is now one dc sweep of two sources, with the worst value carried in a
+control variable.

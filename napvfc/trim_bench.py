@@ -15,6 +15,7 @@ TARGET_HZ = 400e3
 CODES = 128
 MSB = 64
 CARRY = (63, 64)
+MAX_STEPS = 4
 
 # Run length: release at 2 us, then falling edge 4 with 30% to spare
 RELEASE_S = 2e-6
@@ -100,6 +101,21 @@ def run_length(slowest_hz):
     return RELEASE_S + SPARE * EDGES_NEEDED / slowest_hz
 
 
+def next_step(frequencies, target=TARGET_HZ):
+    """The next code to run when no two neighbouring codes run so far bracket the target.
+
+    The frequency falls as the code rises. Returns None once the target is bracketed,
+    or when the code nearest it is 0 or 127 with the target beyond.
+    """
+    code = best_code(frequencies, target)
+    if code - 1 in frequencies and frequencies[code - 1] >= target >= frequencies[code]:
+        return None
+    if code + 1 in frequencies and frequencies[code] >= target >= frequencies[code + 1]:
+        return None
+    step = code + 1 if frequencies[code] > target else code - 1
+    return step if 0 <= step < CODES else None
+
+
 def run(folder, header, netlist):
     search = Search(folder, header, netlist)
 
@@ -110,17 +126,32 @@ def run(folder, header, netlist):
     progress(f"interpolated code {estimate:.2f}")
 
     # Try the nearest code, its neighbour and the major carry
+    slowest = lambda code: min(f_high, TARGET_HZ)
     candidates = neighbours(estimate)
-    search.measure(candidates + list(CARRY), lambda code: min(f_high, TARGET_HZ))
-    code = best_code({candidate: search.frequencies[candidate] for candidate in candidates})
+    search.measure(candidates + list(CARRY), slowest)
+
+    # Walk on while the line's bend leaves the target outside the codes run
+    tried = {code: search.frequencies[code] for code in candidates}
+    for _ in range(MAX_STEPS):
+        step = next_step(tried)
+        if step is None:
+            break
+        progress(f"target not bracketed, trying code {step}")
+        search.measure([step], slowest)
+        tried[step] = search.frequencies[step]
+    else:
+        raise MeasurementError(f"the target is not bracketed after {MAX_STEPS} more codes")
+    code = best_code(tried)
     f_trimmed = search.frequencies[code]
 
     return [
         ("code", code),
         ("code_interpolated", estimate),
+        ("codes_run", len(search.frequencies)),
         ("f_trimmed_khz", f_trimmed / 1e3),
         ("trim_error_pct", (f_trimmed - TARGET_HZ) / TARGET_HZ * 100),
         ("carry_step_pct", carry_step(search.frequencies)),
+        ("bend_codes_64", interpolate(1 / f_low, 1 / f_high, 1 / search.frequencies[64]) - 64),
         ("f_code0_khz", f_low / 1e3),
         ("f_code127_khz", f_high / 1e3),
         ("f_code63_khz", search.frequencies[63] / 1e3),

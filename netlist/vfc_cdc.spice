@@ -90,20 +90,22 @@ XMNO6 b6 tp6 vss vss sg13_hv_nmos w=32u l=0.45u ng=4 ad=6.08p as=8.48p pd=33.52u
 * trim off ties, bottom plate to vc
 * An off unit is shorted, never left floating: a floating plate leaks to vss
 * at 125 C and then forward-biases the switch junction as vc ramps down.
-* The gate swing passes 1 to 2 V through one side or the other.
-XMNT0 b0 tb0 vc vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPT0 b0 tp0 vc vdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMNT1 b1 tb1 vc vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPT1 b1 tp1 vc vdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMNT2 b2 tb2 vc vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPT2 b2 tp2 vc vdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMNT3 b3 tb3 vc vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPT3 b3 tp3 vc vdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMNT4 b4 tb4 vc vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPT4 b4 tp4 vc vdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMNT5 b5 tb5 vc vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPT5 b5 tp5 vc vdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMNT6 b6 tb6 vc vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMPT6 b6 tp6 vc vdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* The gate swing passes 1 to 2 V through one side or the other. Minimum width,
+* because each off bit adds the ties' channel and junctions to vc, and the five
+* extra off bits of code 64 against code 63 would widen the major carry.
+XMNT0 b0 tb0 vc vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMPT0 b0 tp0 vc vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMNT1 b1 tb1 vc vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMPT1 b1 tp1 vc vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMNT2 b2 tb2 vc vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMPT2 b2 tp2 vc vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMNT3 b3 tb3 vc vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMPT3 b3 tp3 vc vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMNT4 b4 tb4 vc vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMPT4 b4 tp4 vc vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMNT5 b5 tb5 vc vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMPT5 b5 tp5 vc vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMNT6 b6 tb6 vc vss sg13_hv_nmos w=0.3u l=0.45u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMPT6 b6 tp6 vc vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 .ends vfc_cdc

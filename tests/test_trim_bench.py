@@ -3,7 +3,7 @@
 import pytest
 
 from napvfc.errors import MeasurementError
-from napvfc.trim_bench import best_code, carry_step, interpolate, neighbours, pins
+from napvfc.trim_bench import best_code, carry_step, interpolate, neighbours, next_step, pins
 
 
 def test_all_low_pins_are_code_64():
@@ -61,3 +61,20 @@ def test_carry_step_sign():
     # The frequency falls as the code rises, so a healthy carry is positive
     assert carry_step({63: 390.0e3, 64: 387.0e3}) == pytest.approx(3 / 387 * 100)
     assert carry_step({63: 387.0e3, 64: 390.0e3}) == pytest.approx(-3 / 390 * 100)
+
+
+def test_walk_stops_once_bracketed():
+    assert next_step({57: 400.6e3, 58: 399.1e3}) is None
+    assert next_step({58: 399.1e3, 57: 400.6e3}) is None
+
+
+def test_walk_follows_a_bent_line():
+    # Both codes above the target: the next code up
+    assert next_step({57: 402.9e3, 58: 401.2e3}) == 59
+    # Both below: the next code down
+    assert next_step({57: 398.9e3, 58: 397.2e3}) == 56
+
+
+def test_walk_stops_at_the_ends():
+    assert next_step({126: 401.5e3, 127: 400.7e3}) is None
+    assert next_step({0: 398.0e3, 1: 396.6e3}) is None
