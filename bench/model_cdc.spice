@@ -1,4 +1,4 @@
-* model: charge and discharge currents at three input currents
+* model: charge and discharge currents at five input currents
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -32,7 +32,7 @@ Xdut vdd 0 isink up vc 0 0 0 0 0 0 vdd vfc_cdc
 set num_threads=1
 save vhold#branch
 let index = 1
-foreach current 1 3 9
+foreach current 0.8 1.6 3.2 6.4 12
   alterparam iset = {$current}u
   reset
   tran 10n 10u

@@ -36,7 +36,7 @@ Csink isink 0 50f
 * reset, released at 300 ns
 Vrst rst_n 0 PWL(0 0 300n 0 310n {vdd})
 
-* loop with the real vc net
+* loop with the real vc net, trim at code 64
 Xbias vdd 0 ibias bn bp vfc_bias
 Xcdc vdd 0 isink up vc 0 0 0 0 0 0 vdd vfc_cdc
 Xvwc vdd 0 vc vh vl rst_n up bn bp vfc_vwc
@@ -52,12 +52,13 @@ set wr_singlescale
 set wr_vecnames
 save v(up) v(rst_n)
 let index = 1
-foreach current 1 3 9
+foreach current 0.8 1.6 3.2 6.4 12
 
-  * run to the fourth rise of up after release, with 30% of margin
+  * run to the third fall of up after release (2.5 periods), with 30% of
+  * margin on 11 pF
   alterparam iset = {$current}u
   reset
-  let stop = 0.3e-6 + 1.3 * 3.5 * 2 * 10e-12 / ($current * 1e-6)
+  let stop = 0.3e-6 + 1.3 * 2.5 * 2 * 11e-12 / ($current * 1e-6)
   tran 2n $&stop 0 5n
   set file = vwc_{$&index}.txt
   wrdata $file v(up) v(rst_n)

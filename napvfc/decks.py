@@ -10,6 +10,8 @@ import numpy as np
 
 from napvfc.errors import MeasurementError
 
+BENCH = Path(__file__).resolve().parent.parent / "bench"
+
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 PARAM = re.compile(r"^\s*\.param\s+(.*)$", re.IGNORECASE)
@@ -155,7 +157,7 @@ def signoff_files():
     return files["SIGNOFF_DIR"], files["SIGNOFF_HEADER"], files["SIGNOFF_NETLIST"]
 
 
-def print_figures(bench, figures):
+def print_figures(figures):
     for name, value in figures:
         print(f"{name} = {value:.7g}")
     sys.stdout.flush()

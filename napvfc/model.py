@@ -10,6 +10,12 @@ from napvfc.linearity import linearity_error
 # Window of the bench thresholds, VH - VL, in V
 DELTA_V = 1.0
 
+# Trim codes, the untrimmed code and the trim target
+CODES = 128
+REFERENCE_CODE = 64
+TRIM_INPUT = 0.8
+TRIM_TARGET = 400.0e3
+
 
 def resistor_current(vin, gain, offset, r0):
     """I = G (vin - Vos) / R0."""
@@ -26,6 +32,16 @@ def discharge_current(current, kd):
     return kd * current
 
 
+def capacitance(fixed, unit, code):
+    """Ceff = (Cf + Cpar) + code Cu."""
+    return fixed + code * unit
+
+
+def intercept(constant, term, current):
+    """a = a0 + a1 / sqrt(I)."""
+    return constant + term / np.sqrt(current)
+
+
 def period(ceff, delta_v, ic, id_, a_up, a_down):
     """T = Ceff dV (1/Ic + 1/Id) + a_up + a_down.
 
@@ -40,16 +56,29 @@ def frequency(ceff, delta_v, ic, id_, a_up, a_down):
     return 1 / period(ceff, delta_v, ic, id_, a_up, a_down)
 
 
-def period_jitter(noise_top, noise_bottom, ceff, ic, id_):
-    """RMS period jitter from the comparators' input noise.
+def period_jitter(noise_top, noise_bottom, ceff, ic, id_, edge="rising"):
+    """RMS period jitter of fout from the comparators' input noise.
 
-    Each half period ends on one threshold crossing, whose time moves by the
-    comparator's input noise over the ramp slope (Ic / Ceff going up, Id / Ceff
-    going down). The two crossings of a period are taken as independent.
+    fout rises at a bottom crossing and falls at a top crossing. Because C0 is
+    not reset at a reversal, the noise of one crossing also sets where the next
+    ramp starts. A rising-to-rising period holds one top crossing, which moves
+    both of its ramps, and starts and ends on a bottom crossing:
+
+        sT^2 = st^2 (1/su + 1/sd)^2 + sb^2 (1/su^2 + 1/sd^2)
+
+    with su = Ic / Ceff and sd = Id / Ceff. The falling-to-falling period swaps
+    st and sb. Left out: the noise of the mirrors and of R0, integrated over
+    each ramp.
     """
-    top = noise_top / (ic / ceff)
-    bottom = noise_bottom / (id_ / ceff)
-    return np.hypot(top, bottom)
+    if edge == "rising":
+        inner, outer = noise_top, noise_bottom
+    elif edge == "falling":
+        inner, outer = noise_bottom, noise_top
+    else:
+        raise ValueError(f"edge {edge!r} is neither rising nor falling")
+    up = np.asarray(ceff / ic, dtype=float)
+    down = np.asarray(ceff / id_, dtype=float)
+    return np.sqrt(inner ** 2 * (up + down) ** 2 + outer ** 2 * (up ** 2 + down ** 2))
 
 
 @dataclass
@@ -71,23 +100,62 @@ class VtoI:
 
 @dataclass
 class Mirror:
-    """Kc and Kd against the input current, through the measured points."""
+    """Kc and Kd as polynomials in ln I."""
     kc_coefficients: np.ndarray
     kd_coefficients: np.ndarray
 
     def kc(self, current):
-        return np.polyval(self.kc_coefficients, current)
+        return np.polyval(self.kc_coefficients, np.log(current))
 
     def kd(self, current):
-        return np.polyval(self.kd_coefficients, current)
+        return np.polyval(self.kd_coefficients, np.log(current))
+
+
+@dataclass
+class Intercept:
+    """a0 + a1 / sqrt(I), with I the input current at the reference code."""
+    constant: float
+    term: float
+
+    def __call__(self, current):
+        return intercept(self.constant, self.term, current)
 
 
 @dataclass
 class Reversal:
-    """Ceff and the time added at the top (a_up) and bottom (a_down) reversal."""
+    """Ceff at the reference code and the time added at the top and bottom reversal.
+
+    The intercepts depend on how fast vc crosses a threshold, so at another
+    Ceff they are taken at the current that gives the same ramp slope.
+    residual is the largest half-period error of the fit, in s.
+    """
     ceff: float
-    a_up: float
-    a_down: float
+    up: Intercept
+    down: Intercept
+    residual: float = 0.0
+
+    def same_slope(self, current, ceff):
+        return current * self.ceff / ceff
+
+    def a_up(self, current, ceff=None):
+        return self.up(self.same_slope(current, ceff or self.ceff))
+
+    def a_down(self, current, ceff=None):
+        return self.down(self.same_slope(current, ceff or self.ceff))
+
+
+@dataclass
+class Trim:
+    """Ceff against the trim code: Cf + Cpar as fixed, Cu as unit.
+
+    deviation is the largest distance of a fitted code from the line, in F.
+    """
+    fixed: float
+    unit: float
+    deviation: float = 0.0
+
+    def ceff(self, code):
+        return capacitance(self.fixed, self.unit, code)
 
 
 @dataclass
@@ -95,22 +163,34 @@ class Converter:
     vtoi: VtoI
     mirror: Mirror
     reversal: Reversal
+    trim: Trim
     delta_v: float = DELTA_V
 
     def currents(self, vin):
         current = self.vtoi.current(vin)
         ic = charge_current(current, self.mirror.kc(current))
         id_ = discharge_current(current, self.mirror.kd(current))
-        return ic, id_
+        return current, ic, id_
 
-    def frequency(self, vin):
-        ic, id_ = self.currents(vin)
+    def frequency(self, vin, code=REFERENCE_CODE):
+        current, ic, id_ = self.currents(vin)
+        ceff = self.trim.ceff(code)
         r = self.reversal
-        return frequency(r.ceff, self.delta_v, ic, id_, r.a_up, r.a_down)
+        return frequency(ceff, self.delta_v, ic, id_,
+                         r.a_up(current, ceff), r.a_down(current, ceff))
 
-    def jitter(self, vin, noise_top, noise_bottom):
-        ic, id_ = self.currents(vin)
-        return period_jitter(noise_top, noise_bottom, self.reversal.ceff, ic, id_)
+    def jitter(self, vin, noise_top, noise_bottom, edge="rising", code=REFERENCE_CODE):
+        _, ic, id_ = self.currents(vin)
+        return period_jitter(noise_top, noise_bottom, self.trim.ceff(code), ic, id_, edge)
+
+
+def trim_code(converter, vin=TRIM_INPUT, target=TRIM_TARGET):
+    """The code whose frequency at vin lies nearest the target."""
+    codes = np.arange(CODES)
+    f = np.array([float(converter.frequency(vin, code)) for code in codes])
+    if not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise MeasurementError("trim: model frequency not finite and positive at every code")
+    return int(codes[np.argmin(np.abs(f - target))])
 
 
 def check_points(name, *columns, least=1):
@@ -136,45 +216,97 @@ def fit_vtoi(vin, sense, isink):
     vin, sense, isink = check_points("vfc_vtoi", vin, sense, isink, least=3)
     if np.any(isink <= 0) or np.any(sense <= 0):
         raise MeasurementError("vfc_vtoi: sense voltage or resistor current not positive")
-    gain, intercept = np.polyfit(vin, sense, 1)
+    gain, offset_term = np.polyfit(vin, sense, 1)
     if gain <= 0:
         raise MeasurementError(f"vfc_vtoi: gain {gain:.4g} not positive")
     r0_coefficients = np.polyfit(sense, sense / isink, 2)
-    return VtoI(float(gain), float(-intercept / gain), r0_coefficients)
+    return VtoI(float(gain), float(-offset_term / gain), r0_coefficients)
 
 
 def fit_mirror(current, ic, id_):
-    """Kc = Ic / I and Kd = Id / I as polynomials in I through the measured points."""
+    """Kc = Ic / I and Kd = Id / I as quadratics in ln I.
+
+    The NMOS mirror's ratio falls by about 0.3% for each doubling of the
+    current, which a polynomial in I itself follows only to about 0.1%.
+    """
     current, ic, id_ = check_points("vfc_cdc", current, ic, id_, least=2)
     if np.any(current <= 0) or np.any(ic <= 0) or np.any(id_ <= 0):
         raise MeasurementError("vfc_cdc: a current is not positive")
     if np.unique(current).size != current.size:
         raise MeasurementError("vfc_cdc: two points at one input current")
     degree = min(2, current.size - 1)
-    return Mirror(np.polyfit(current, ic / current, degree),
-                  np.polyfit(current, id_ / current, degree))
+    level = np.log(current)
+    return Mirror(np.polyfit(level, ic / current, degree),
+                  np.polyfit(level, id_ / current, degree))
 
 
-def fit_reversal(ic, t_up, id_, t_down, delta_v=DELTA_V):
-    """Ceff, a_up and a_down from half periods at forced currents.
+def fit_reversal(current, ic, t_up, id_, t_down, delta_v=DELTA_V):
+    """Ceff and both intercepts from half periods at forced input currents.
 
-    Fits t_up = Ceff dV / Ic + a_up and t_down = Ceff dV / Id + a_down together,
-    with one Ceff for both ramps.
+    Fits t_up = Ceff dV / Ic + a_up(I) and t_down = Ceff dV / Id + a_down(I)
+    together, with one Ceff for both ramps and a = a0 + a1 / sqrt(I).
     """
-    ic, t_up = check_points("charge half periods", ic, t_up, least=2)
-    id_, t_down = check_points("discharge half periods", id_, t_down, least=2)
-    if np.any(ic <= 0) or np.any(id_ <= 0) or np.any(t_up <= 0) or np.any(t_down <= 0):
+    current, ic, t_up, id_, t_down = check_points(
+        "half periods", current, ic, t_up, id_, t_down, least=4)
+    if np.any(np.array([current, ic, t_up, id_, t_down]) <= 0):
         raise MeasurementError("half periods: a current or time is not positive")
-    if np.unique(ic).size < 2 or np.unique(id_).size < 2:
-        raise MeasurementError("half periods: at least two currents a ramp needed")
+    if np.unique(current).size < 4:
+        raise MeasurementError("half periods: at least four input currents needed")
 
-    # Solve for Ceff dV, a_up and a_down
-    rows = [[1 / i, 1, 0] for i in ic] + [[1 / i, 0, 1] for i in id_]
+    # Solve for Ceff dV, a0 and a1 of each ramp
+    zeros = np.zeros_like(current)
+    ones = np.ones_like(current)
+    term = 1 / np.sqrt(current)
+    rows = np.vstack((np.column_stack((1 / ic, ones, term, zeros, zeros)),
+                      np.column_stack((1 / id_, zeros, zeros, ones, term))))
     times = np.concatenate((t_up, t_down))
-    (charge, a_up, a_down), *_ = np.linalg.lstsq(np.array(rows), times, rcond=None)
+    solution, *_ = np.linalg.lstsq(rows, times, rcond=None)
+    charge, up_constant, up_term, down_constant, down_term = solution
     if charge <= 0:
         raise MeasurementError(f"half periods: fitted Ceff dV {charge:.4g} C not positive")
-    return Reversal(float(charge / delta_v), float(a_up), float(a_down))
+    residual = float(np.max(np.abs(rows @ solution - times)))
+    return Reversal(float(charge / delta_v), Intercept(float(up_constant), float(up_term)),
+                    Intercept(float(down_constant), float(down_term)), residual)
+
+
+def code_ceff(reversal, current, ic, t_up, id_, t_down, delta_v=DELTA_V):
+    """Ceff at another code from one period at one forced current.
+
+    With the intercepts taken at the same ramp slope, the period is
+    A C + B sqrt(C) + a0 with A = dV (1/Ic + 1/Id), B = a1 sqrt(Cref / I) and
+    a0, a1 the sums over both ramps, which is solved for sqrt(C).
+    """
+    values = np.array([current, ic, t_up, id_, t_down], dtype=float)
+    if values.shape != (5,):
+        raise MeasurementError("trim half periods: one value each needed")
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise MeasurementError("trim half periods: a current or time is not finite and positive")
+    current, ic, t_up, id_, t_down = values
+    up, down = reversal.up, reversal.down
+    linear = delta_v * (1 / ic + 1 / id_)
+    root = (up.term + down.term) / np.sqrt(current * reversal.ceff)
+    constant = up.constant + down.constant - (t_up + t_down)
+    discriminant = root ** 2 - 4 * linear * constant
+    if discriminant < 0:
+        raise MeasurementError("trim half periods: period shorter than the intercepts allow")
+    ceff = ((-root + np.sqrt(discriminant)) / (2 * linear)) ** 2
+    if ceff <= 0:
+        raise MeasurementError("trim half periods: Ceff not positive")
+    return float(ceff)
+
+
+def fit_trim(codes, ceff):
+    """Cf + Cpar and Cu as the least-squares line of Ceff against the code."""
+    codes, ceff = check_points("trim", codes, ceff, least=2)
+    if np.unique(codes).size < 2:
+        raise MeasurementError("trim: at least two codes needed")
+    if np.any(ceff <= 0):
+        raise MeasurementError("trim: Ceff not positive")
+    unit, fixed = np.polyfit(codes, ceff, 1)
+    if unit <= 0:
+        raise MeasurementError(f"trim: unit capacitance {unit:.4g} F not positive")
+    deviation = float(np.max(np.abs(ceff - capacitance(fixed, unit, codes))))
+    return Trim(float(fixed), float(unit), deviation)
 
 
 def agreement(model, transistors):
@@ -183,6 +315,12 @@ def agreement(model, transistors):
     if np.any(transistors <= 0):
         raise MeasurementError("agreement: transistor frequency not positive")
     return float(np.max(np.abs(model - transistors) / transistors) * 100)
+
+
+def linearity_difference(vin, model, transistors):
+    """Model's linearity error less the transistors', in % FS."""
+    vin, model, transistors = check_points("linearity", vin, model, transistors, least=3)
+    return linearity_error(vin, model) - linearity_error(vin, transistors)
 
 
 def sweep(converter, start=0.1, stop=0.8, step=1e-3):

@@ -3,161 +3,40 @@
 import argparse
 import json
 import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
-from napvfc import model
+from napvfc import decks, model
 from napvfc.errors import MeasurementError
 from napvfc.linearity import linearity_error
 from napvfc.measure import falling_after_release
 from napvfc.waveform import edges, edges_after, frequency
 from napvfc.wrdata import read_wrdata
 
-ROOT = Path(__file__).resolve().parent.parent
-BENCH = ROOT / "bench"
+BENCH = decks.BENCH
 
-BLOCKS = ["vtoi", "cdc", "vwc", "noise"]
+BLOCKS = ["vtoi", "cdc", "vwc", "trim", "noise"]
 INPUTS = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8]
-FORCED = 3
+FORCED = 5
+TRIM_CODES = [0, 127]
 
-SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
-INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
-PARAM = re.compile(r"^\s*\.param\s+(.*)$", re.IGNORECASE)
-FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-SPICE_ERROR = re.compile(
-    r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|redefinition of \.subckt",
-    re.IGNORECASE | re.MULTILINE)
-
+# Largest half-period error of the reversal fit
+RESIDUAL_LIMIT_NS = 1.0
 
 def progress(message):
     print(f"model: {message}", file=sys.stderr, flush=True)
 
 
-def subcircuits(text):
-    return [name.lower() for name in SUBCKT.findall(text)]
-
-
-def param_names(match):
-    """Names that a matched .param line sets."""
-    return {part.split("=")[0].strip().lower() for part in match.group(1).split()}
-
-
-def header_params(header):
-    """Names that the corner header sets with .param."""
-    names = set()
-    for line in header.splitlines():
-        match = PARAM.match(line)
-        if match:
-            names |= param_names(match)
-    return names
-
-
-def expand(path, cells, params, seen=(), settings=None):
-    """A deck's lines with the listed cells and the models left out.
-
-    An included file whose subcircuits are all listed cells is dropped, because
-    those come from the corner's netlist alone. Any other included file (a
-    harness, or a level above the cells such as napvfc or vfc_vwc) goes in
-    without its own .include lines, so that ngspice never meets a second
-    definition of a listed cell.
-    """
-    path = path.resolve()
-    if path in seen:
-        raise MeasurementError(f"{path.name} includes itself")
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    settings = settings or {}
-    lines = []
-    for line in path.read_text().splitlines():
-        stripped = line.strip().lower()
-        if stripped.startswith(".lib"):
-            continue
-        match = PARAM.match(line)
-        if match:
-            names = param_names(match)
-            if names <= params:
-                continue
-            if len(names) == 1 and next(iter(names)) in settings:
-                name = next(iter(names))
-                lines.append(f".param {name}={settings[name]:.6g}")
-                continue
-        match = INCLUDE.match(line)
-        if match:
-            target = (path.parent / match.group(1)).resolve()
-            if not target.is_file():
-                raise MeasurementError(f"{path.name}: included file {match.group(1)} not found")
-            defined = subcircuits(target.read_text())
-            if defined and set(defined) <= cells:
-                continue
-            lines.append(f"* from {target.name}")
-            lines += expand(target, cells, params, seen + (path,), settings)
-            continue
-        if stripped == ".end":
-            continue
-        lines.append(line)
-    return lines
-
-
 def prepare(name, folder, header, netlist, settings=None):
-    """Write run_NAME.sp into the run folder and check its subcircuits.
-
-    settings gives new values to .param lines of the deck that set one name.
-    """
-    source = BENCH / f"model_{name}.spice"
-    netlist_text = netlist.read_text()
-    cells = set(subcircuits(netlist_text))
-    params = header_params(header.read_text())
-    title = source.read_text().splitlines()[0]
-    body_text = "\n".join(expand(source, cells, params, settings=settings)[1:])
-
-    # Refuse a deck that defines a subcircuit twice
-    names = subcircuits(netlist_text) + subcircuits(body_text)
-    twice = sorted({name for name in names if names.count(name) > 1})
-    if twice:
-        raise MeasurementError(f"model_{name}.spice: subcircuit defined twice: {', '.join(twice)}")
-
-    deck = folder / f"run_{name}.sp"
-    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body_text}\n.end\n")
-    return deck
+    """Write run_NAME.sp from bench/model_NAME.spice into the run folder."""
+    return decks.prepare(BENCH / f"model_{name}.spice", folder / f"run_{name}.sp", header,
+                         netlist, settings)
 
 
 def simulate(deck):
-    """Run ngspice on a deck in its folder and return its figures."""
-    log = deck.with_suffix(".log")
-    with log.open("w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                                stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise MeasurementError(f"{deck.name}: ngspice exited with {result.returncode} (see {log})")
-    problem = SPICE_ERROR.search(text)
-    if problem:
-        line = text[text.rfind("\n", 0, problem.start()) + 1:text.find("\n", problem.end())]
-        raise MeasurementError(f"{deck.name}: {line.strip()} (see {log})")
-    progress(f"{deck.name} done")
-    return read_figures(text, deck.name)
-
-
-def read_figures(text, name="log"):
-    """Figures printed as name = number."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise MeasurementError(f"{name}: unreadable figure: {line.strip()}") from None
-        if not np.isfinite(value):
-            raise MeasurementError(f"{name}: figure not finite: {line.strip()}")
-        figures[match.group(1)] = value
-    return figures
+    return decks.simulate(deck, progress)
 
 
 def series(figures, prefix, count, name):
@@ -197,8 +76,8 @@ def converter_frequency(path):
     return float(np.mean(table["v(vin)"])), frequency(falling, 2, 2)
 
 
-def build_model(folder, results):
-    """Fit the model's parameters from the block runs."""
+def fit_blocks(folder, results):
+    """Fit the model's parameters at the reference code from the block runs."""
     vtoi = results["vtoi"]
     vin = series(vtoi, "vin_v", len(INPUTS), "model_vtoi")
     sense = series(vtoi, "sense_v", len(INPUTS), "model_vtoi")
@@ -217,9 +96,32 @@ def build_model(folder, results):
         raise MeasurementError("model_vwc and model_cdc force different currents")
     times = [half_periods(folder / f"vwc_{index}.txt") for index in range(1, FORCED + 1)]
     t_up, t_down = np.array(times).T
-    reversal = model.fit_reversal(mirror.kc(current) * current, t_up,
+    reversal = model.fit_reversal(current, mirror.kc(current) * current, t_up,
                                   mirror.kd(current) * current, t_down)
-    return model.Converter(converter_vtoi, mirror, reversal), current, t_up, t_down
+
+    # Hold Ceff at every code until the trim runs are in
+    flat = model.Trim(reversal.ceff, 0.0)
+    return model.Converter(converter_vtoi, mirror, reversal, flat), current, t_up, t_down
+
+
+def fit_codes(folder, results, converter):
+    """The converter with Ceff fitted against the code, and Ceff at each code run."""
+    mirror, reversal = converter.mirror, converter.reversal
+    trim = results["trim"]
+    codes = series(trim, "code", len(TRIM_CODES), "model_trim")
+    if not np.array_equal(codes, TRIM_CODES):
+        raise MeasurementError(f"model_trim ran codes {codes.tolist()}, not {TRIM_CODES}")
+    levels = series(trim, "iset_ua", len(TRIM_CODES), "model_trim") * 1e-6
+
+    # Take Ceff at each end code from one period
+    ceff = {model.REFERENCE_CODE: reversal.ceff}
+    for index, (code, level) in enumerate(zip(TRIM_CODES, levels), start=1):
+        code_up, code_down = half_periods(folder / f"trim_{index}.txt")
+        ceff[code] = model.code_ceff(reversal, level, mirror.kc(level) * level, code_up,
+                                     mirror.kd(level) * level, code_down)
+    codes = sorted(ceff)
+    line = model.fit_trim(codes, [ceff[code] for code in codes])
+    return model.Converter(converter.vtoi, mirror, reversal, line), ceff
 
 
 def run(folder, header, netlist, temperature):
@@ -228,23 +130,26 @@ def run(folder, header, netlist, temperature):
     # Run the slow loop beside the short block runs, one thread each
     with ThreadPoolExecutor(max_workers=2) as pool:
         loop = pool.submit(simulate, blocks["vwc"])
-        results = {name: simulate(blocks[name]) for name in BLOCKS if name != "vwc"}
+        results = {name: simulate(blocks[name]) for name in ("vtoi", "cdc", "noise")}
         results["vwc"] = loop.result()
-    fitted = build_model(folder, results)
-    converter = fitted[0]
+        converter, current, t_up, t_down = fit_blocks(folder, results)
 
-    # Run the converter as long as the model says it needs
-    full_scale_period = 1 / float(converter.frequency(max(INPUTS)))
-    progress(f"model full-scale period {full_scale_period * 1e6:.4g} us")
-    deck = prepare("transfer", folder, header, netlist,
-                   {"full_scale_period": full_scale_period})
-    simulate(deck)
-    return evaluate(folder, results, fitted, temperature)
+        # Run the converter as long as the model says it needs, beside the trim codes
+        full_scale_period = 1 / float(converter.frequency(max(INPUTS)))
+        progress(f"model full-scale period {full_scale_period * 1e6:.4g} us")
+        deck = prepare("transfer", folder, header, netlist,
+                       {"full_scale_period": full_scale_period})
+        codes = pool.submit(simulate, blocks["trim"])
+        simulate(deck)
+        results["trim"] = codes.result()
+    converter, ceff = fit_codes(folder, results, converter)
+    return evaluate(folder, results, (converter, current, t_up, t_down, ceff), temperature)
 
 
 def evaluate(folder, results, fitted, temperature):
     """The model's figures from its fitted parameters and the converter run."""
-    converter, current, t_up, t_down = fitted
+    converter, current, t_up, t_down, ceff = fitted
+    reversal = converter.reversal
 
     # Measure the transistors
     measured = [converter_frequency(folder / f"transfer_{index}.txt")
@@ -269,8 +174,17 @@ def evaluate(folder, results, fitted, temperature):
         raise MeasurementError(
             f"model_noise: rppd noise {noise['rppd_noise_uv']:.4g} uV against kT/C "
             f"{kt_over_c:.4g} uV, so the kit's resistor noise cannot be trusted")
-    jitter = converter.jitter(np.array([0.1, 0.8]), noise["comp_n_noise_uv"] * 1e-6,
-                              noise["comp_p_noise_uv"] * 1e-6)
+    ends = np.array([0.1, 0.8])
+    jitter = {edge: converter.jitter(ends, noise["comp_n_noise_uv"] * 1e-6,
+                                     noise["comp_p_noise_uv"] * 1e-6, edge)
+              for edge in ("rising", "falling")}
+    progress("jitter is the rms period of fout, rising to rising and falling to falling, "
+             "from the comparators' input noise alone; the noise of the mirrors and of R0 "
+             "over each ramp is left out")
+
+    # Find the trim code
+    code = model.trim_code(converter)
+    f_trimmed = float(converter.frequency(model.TRIM_INPUT, code))
 
     # Keep a table for the datasheet
     table = ["vin_v f_transistors_khz f_model_khz error_pct"]
@@ -282,32 +196,55 @@ def evaluate(folder, results, fitted, temperature):
         "r0_coefficients": converter.vtoi.r0_coefficients.tolist(),
         "kc_coefficients": converter.mirror.kc_coefficients.tolist(),
         "kd_coefficients": converter.mirror.kd_coefficients.tolist(),
-        "ceff_f": converter.reversal.ceff, "a_up_s": converter.reversal.a_up,
-        "a_down_s": converter.reversal.a_down, "forced_a": current.tolist(),
-        "t_up_s": t_up.tolist(), "t_down_s": t_down.tolist(),
+        "ceff_f": reversal.ceff,
+        "a_up_s": [reversal.up.constant, reversal.up.term],
+        "a_down_s": [reversal.down.constant, reversal.down.term],
+        "forced_a": current.tolist(), "t_up_s": t_up.tolist(), "t_down_s": t_down.tolist(),
+        "ceff_by_code_f": {str(key): value for key, value in ceff.items()},
+        "fixed_f": converter.trim.fixed, "unit_f": converter.trim.unit,
     }
     (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
 
     r0_800 = converter.vtoi.r0(converter.vtoi.sense(0.8))
+    full_scale = converter.vtoi.current(0.8)
     return [
         ("error_pct", error),
         ("f_fullscale_khz", f_model[np.argmax(vin)] / 1e3),
         ("linearity_pct", linearity_error(vin, f_model)),
         ("linearity_1mv_pct", sweep_linearity),
         ("transistor_linearity_pct", linearity_error(vin, f_transistors)),
+        ("linearity_difference_pct", model.linearity_difference(vin, f_model, f_transistors)),
         ("gain", converter.vtoi.gain),
         ("offset_mv", converter.vtoi.offset * 1e3),
         ("r0_kohm", r0_800 / 1e3),
         ("kc_8ua", float(converter.mirror.kc(8e-6))),
         ("kd_8ua", float(converter.mirror.kd(8e-6))),
-        ("ceff_pf", converter.reversal.ceff * 1e12),
-        ("a_up_ns", converter.reversal.a_up * 1e9),
-        ("a_down_ns", converter.reversal.a_down * 1e9),
+        ("ceff_pf", reversal.ceff * 1e12),
+        ("a_up_ns_800mv", float(reversal.a_up(full_scale)) * 1e9),
+        ("a_down_ns_800mv", float(reversal.a_down(full_scale)) * 1e9),
+        ("reversal_residual_ns", reversal.residual * 1e9),
+        ("fixed_pf", converter.trim.fixed * 1e12),
+        ("unit_ff", converter.trim.unit * 1e15),
+        ("trim_line_deviation_ff", converter.trim.deviation * 1e15),
+        ("f_code0_khz", float(converter.frequency(model.TRIM_INPUT, 0)) / 1e3),
+        ("f_code127_khz", float(converter.frequency(model.TRIM_INPUT, model.CODES - 1)) / 1e3),
+        ("trim_code", code),
+        ("f_trimmed_khz", f_trimmed / 1e3),
         ("comp_n_noise_uv", noise["comp_n_noise_uv"]),
         ("comp_p_noise_uv", noise["comp_p_noise_uv"]),
-        ("jitter_estimate_ns_100mv", float(jitter[0]) * 1e9),
-        ("jitter_estimate_ns_800mv", float(jitter[1]) * 1e9),
+        ("jitter_rising_ns_100mv", float(jitter["rising"][0]) * 1e9),
+        ("jitter_falling_ns_100mv", float(jitter["falling"][0]) * 1e9),
+        ("jitter_rising_ns_800mv", float(jitter["rising"][1]) * 1e9),
+        ("jitter_falling_ns_800mv", float(jitter["falling"][1]) * 1e9),
     ]
+
+
+def check_residual(residual_ns):
+    """Fail when the reversal fit misses a half period by more than the limit."""
+    if not residual_ns <= RESIDUAL_LIMIT_NS:
+        raise MeasurementError(
+            f"the reversal fit misses a half period by {residual_ns:.3g} ns, more than "
+            f"{RESIDUAL_LIMIT_NS:.3g} ns, so its intercepts do not hold over the currents")
 
 
 def main(argv=None):
@@ -317,26 +254,24 @@ def main(argv=None):
     parser.parse_args(argv)
 
     try:
-        settings = {}
-        for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            if not os.environ.get(key):
-                raise MeasurementError(f"{key} is not set; run this through signoff")
-            settings[key] = Path(os.environ[key])
-        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            if not settings[key].is_file():
-                raise MeasurementError(f"{settings[key]}: no such file")
+        folder, header, netlist = decks.signoff_files()
         try:
             temperature = float(os.environ.get("SIGNOFF_TEMP", ""))
         except ValueError:
             raise MeasurementError("SIGNOFF_TEMP is not set to a temperature") from None
-        figures = run(settings["SIGNOFF_DIR"], settings["SIGNOFF_HEADER"],
-                      settings["SIGNOFF_NETLIST"], temperature)
+        figures = run(folder, header, netlist, temperature)
     except MeasurementError as exc:
         print(f"error: model: {exc}", file=sys.stderr)
         return 1
 
-    for name, value in figures:
-        print(f"{name} = {value:.7g}")
+    decks.print_figures(figures)
+
+    # Refuse a reversal fit that does not hold, after printing its figures
+    try:
+        check_residual(dict(figures)["reversal_residual_ns"])
+    except MeasurementError as exc:
+        print(f"error: model: {exc}", file=sys.stderr)
+        return 1
     return 0
 
 

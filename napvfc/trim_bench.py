@@ -4,10 +4,9 @@ import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from napvfc.decks import prepare, print_figures, signoff_files, simulate
+from napvfc.decks import BENCH, prepare, print_figures, signoff_files, simulate
 from napvfc.errors import MeasurementError
 from napvfc.measure import falling_after_release
-from napvfc.model_bench import BENCH
 from napvfc.waveform import frequency
 from napvfc.wrdata import read_wrdata
 
@@ -22,8 +21,8 @@ RELEASE_S = 2e-6
 EDGES_NEEDED = 4.5
 SPARE = 1.3
 
-# Lowest frequencies at the end codes over the corners and crossings, with margin
-SLOWEST_END_HZ = {0: 380e3, 127: 200e3}
+# Lowest frequencies of the first codes over the corners and crossings, with margin
+FIRST_CODES = {0: 380e3, 63: 240e3, 64: 240e3, 127: 200e3}
 
 
 def progress(message):
@@ -37,14 +36,29 @@ def pins(code):
     return [(code ^ MSB) >> bit & 1 for bit in range(7)]
 
 
-def interpolate(period_low, period_high, target_period):
-    """Code whose period is the target, with the period linear in the code from 0 to 127."""
-    step = (period_high - period_low) / (CODES - 1)
+def line_code(first, second, target_period):
+    """Code at which the line through two (code, period) points reaches the target period."""
+    (code_a, period_a), (code_b, period_b) = first, second
+    step = (period_b - period_a) / (code_b - code_a)
     if step <= 0:
         raise MeasurementError(
-            f"the period at code 127 ({period_high * 1e6:.4g} us) is not longer than at "
-            f"code 0 ({period_low * 1e6:.4g} us)")
-    return (target_period - period_low) / step
+            f"the period at code {code_b} ({period_b * 1e6:.4g} us) is not longer than at "
+            f"code {code_a} ({period_a * 1e6:.4g} us)")
+    return code_a + (target_period - period_a) / step
+
+
+def interpolate(frequencies, target=TARGET_HZ):
+    """Code for the target, with the period linear in the code between the codes run."""
+    points = sorted((code, 1 / f) for code, f in frequencies.items())
+    if len(points) < 2:
+        raise MeasurementError("two codes are needed to interpolate")
+    target_period = 1 / target
+    segment = 0
+    while segment < len(points) - 2 and points[segment + 1][1] < target_period:
+        segment += 1
+    for first, second in zip(points, points[1:]):
+        line_code(first, second, target_period)
+    return line_code(points[segment], points[segment + 1], target_period)
 
 
 def neighbours(estimate):
@@ -119,16 +133,16 @@ def next_step(frequencies, target=TARGET_HZ):
 def run(folder, header, netlist):
     search = Search(folder, header, netlist)
 
-    # Bracket the target with the end codes
-    search.measure([0, CODES - 1], SLOWEST_END_HZ.get)
-    f_low, f_high = search.frequencies[0], search.frequencies[CODES - 1]
-    estimate = interpolate(1 / f_low, 1 / f_high, 1 / TARGET_HZ)
+    # Bracket the target with the end codes and the major carry
+    search.measure(list(FIRST_CODES), FIRST_CODES.get)
+    first = dict(search.frequencies)
+    estimate = interpolate(first)
     progress(f"interpolated code {estimate:.2f}")
 
-    # Try the nearest code, its neighbour and the major carry
-    slowest = lambda code: min(f_high, TARGET_HZ)
+    # Try the nearest code and its neighbour
+    slowest = lambda code: min(first[127], TARGET_HZ)
     candidates = neighbours(estimate)
-    search.measure(candidates + list(CARRY), slowest)
+    search.measure(candidates, slowest)
 
     # Walk on while the line's bend leaves the target outside the codes run
     tried = {code: search.frequencies[code] for code in candidates}
@@ -143,6 +157,7 @@ def run(folder, header, netlist):
         raise MeasurementError(f"the target is not bracketed after {MAX_STEPS} more codes")
     code = best_code(tried)
     f_trimmed = search.frequencies[code]
+    ends = {end: first[end] for end in (0, CODES - 1)}
 
     return [
         ("code", code),
@@ -150,12 +165,12 @@ def run(folder, header, netlist):
         ("codes_run", len(search.frequencies)),
         ("f_trimmed_khz", f_trimmed / 1e3),
         ("trim_error_pct", (f_trimmed - TARGET_HZ) / TARGET_HZ * 100),
-        ("carry_step_pct", carry_step(search.frequencies)),
-        ("bend_codes_64", interpolate(1 / f_low, 1 / f_high, 1 / search.frequencies[64]) - 64),
-        ("f_code0_khz", f_low / 1e3),
-        ("f_code127_khz", f_high / 1e3),
-        ("f_code63_khz", search.frequencies[63] / 1e3),
-        ("f_code64_khz", search.frequencies[64] / 1e3),
+        ("carry_step_pct", carry_step(first)),
+        ("bend_codes_64", interpolate(ends, first[64]) - 64),
+        ("f_code0_khz", first[0] / 1e3),
+        ("f_code63_khz", first[63] / 1e3),
+        ("f_code64_khz", first[64] / 1e3),
+        ("f_code127_khz", first[127] / 1e3),
     ]
 
 
@@ -171,7 +186,7 @@ def main(argv=None):
     except MeasurementError as exc:
         print(f"error: trim: {exc}", file=sys.stderr)
         return 1
-    print_figures("trim", figures)
+    print_figures(figures)
     return 0
 
 

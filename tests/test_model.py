@@ -3,17 +3,22 @@
 import os
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from napvfc import model, model_bench
+from napvfc import decks, model, model_bench
 from napvfc.errors import MeasurementError
 
 PF = 1e-12
+FF = 1e-15
 NS = 1e-9
 UA = 1e-6
 US = 1e-6
+
+# Forced currents of the block runs
+FORCED = np.array([0.8, 1.6, 3.2, 6.4, 12]) * UA
 
 # Loop delays of bench vwc_delay at 8 uA, typical, extracted vfc_cdc (ns)
 TD_TOP = 9.0
@@ -26,6 +31,19 @@ def ideal_vtoi():
 
 def unit_mirror():
     return model.Mirror(np.array([1.0]), np.array([1.0]))
+
+
+def constant(value):
+    return model.Intercept(value, 0.0)
+
+
+def flat_trim(ceff, unit=44 * FF):
+    """A trim line through ceff at the reference code."""
+    return model.Trim(ceff - model.REFERENCE_CODE * unit, unit)
+
+
+def converter_of(reversal, trim=None):
+    return model.Converter(ideal_vtoi(), unit_mirror(), reversal, trim or flat_trim(reversal.ceff))
 
 
 # Equations
@@ -64,16 +82,62 @@ def test_frequency_is_inverse_period():
 
 
 def test_period_jitter_known_answer():
-    jitter = model.period_jitter(100e-6, 100e-6, 10 * PF, 1 * UA, 1 * UA)
-    assert jitter == pytest.approx(np.sqrt(2) * NS, rel=1e-9)
+    # 100 uV on a 0.1 V/us ramp is 1 ns a crossing; the inner crossing counts twice
+    for edge in ("rising", "falling"):
+        jitter = model.period_jitter(100e-6, 100e-6, 10 * PF, 1 * UA, 1 * UA, edge)
+        assert jitter == pytest.approx(np.sqrt(6) * NS, rel=1e-9)
 
 
-def test_period_jitter_uses_each_ramp_for_its_comparator():
-    # Top crossing on the charge ramp, bottom crossing on the discharge ramp
-    jitter = model.period_jitter(100e-6, 0.0, 10 * PF, 1 * UA, 4 * UA)
-    assert jitter == pytest.approx(1 * NS, rel=1e-9)
-    jitter = model.period_jitter(0.0, 100e-6, 10 * PF, 1 * UA, 4 * UA)
-    assert jitter == pytest.approx(0.25 * NS, rel=1e-9)
+def test_period_jitter_names_the_inner_crossing():
+    # A rising-to-rising period holds the top crossing, a falling-to-falling one
+    # the bottom crossing; ramps of 10 us/V up and 2.5 us/V down
+    top_only = {edge: model.period_jitter(100e-6, 0.0, 10 * PF, 1 * UA, 4 * UA, edge)
+                for edge in ("rising", "falling")}
+    bottom_only = {edge: model.period_jitter(0.0, 100e-6, 10 * PF, 1 * UA, 4 * UA, edge)
+                   for edge in ("rising", "falling")}
+    assert top_only["rising"] == pytest.approx(1.25 * NS, rel=1e-9)
+    assert top_only["falling"] == pytest.approx(np.sqrt(1.0625) * NS, rel=1e-9)
+    assert bottom_only["rising"] == pytest.approx(np.sqrt(1.0625) * NS, rel=1e-9)
+    assert bottom_only["falling"] == pytest.approx(1.25 * NS, rel=1e-9)
+
+
+def test_period_jitter_refuses_an_unknown_edge():
+    with pytest.raises(ValueError):
+        model.period_jitter(100e-6, 100e-6, 10 * PF, 1 * UA, 1 * UA, "both")
+
+
+def ramp_oscillator(noise_top, noise_bottom, ceff, ic, id_, count, seed):
+    """Periods of an ideal ramp oscillator whose every crossing is noisy.
+
+    Each ramp starts where the previous crossing left C0, so a crossing's noise
+    lengthens one ramp and shortens the next.
+    """
+    generator = np.random.default_rng(seed)
+    top = 2.0 + noise_top * generator.standard_normal(count + 1)
+    bottom = 1.0 + noise_bottom * generator.standard_normal(count + 2)
+    up = (top - bottom[:-1]) * ceff / ic
+    down = (top - bottom[1:]) * ceff / id_
+    rising = up[:-1] + down[:-1]
+    falling = down[:-1] + up[1:]
+    return rising, falling
+
+
+def test_period_jitter_matches_a_monte_carlo():
+    # Comparator noise and Ceff at tt, 0.1 V input
+    noise_top, noise_bottom, ceff, current = 139e-6, 248e-6, 10.155 * PF, 0.99 * UA
+    rising, falling = ramp_oscillator(noise_top, noise_bottom, ceff, current, current,
+                                      200_000, seed=7)
+    expected = {edge: model.period_jitter(noise_top, noise_bottom, ceff, current, current, edge)
+                for edge in ("rising", "falling")}
+    print(f"rising {np.std(rising) / NS:.3f} ns against {expected['rising'] / NS:.3f} ns, "
+          f"falling {np.std(falling) / NS:.3f} ns against {expected['falling'] / NS:.3f} ns")
+    assert np.std(rising) == pytest.approx(expected["rising"], rel=0.015)
+    assert np.std(falling) == pytest.approx(expected["falling"], rel=0.015)
+    assert expected["rising"] == pytest.approx(4.59 * NS, rel=0.01)
+
+    # Independent crossings would read about 1.6 times low
+    independent = np.hypot(noise_top, noise_bottom) * ceff / current
+    assert np.std(rising) / independent > 1.5
 
 
 # Fits
@@ -98,52 +162,85 @@ def test_fit_vtoi_offset_sign():
 
 
 def test_fit_mirror_known_answer():
-    current = np.array([1, 3, 9]) * UA
-    kc = 1.002 - 1e-3 * current / UA
-    kd = 1.015 - 2e-3 * current / UA + 1e-4 * (current / UA) ** 2
+    # Kd falls by 0.3% for each doubling of the current, with some bend
+    current = FORCED
+    doublings = np.log2(current / UA)
+    kc = 1.002 - 1e-4 * doublings
+    kd = 1.012 - 3e-3 * doublings + 1e-4 * doublings ** 2
     mirror = model.fit_mirror(current, kc * current, kd * current)
-    assert mirror.kc(8 * UA) == pytest.approx(0.994, rel=1e-9)
-    assert mirror.kd(8 * UA) == pytest.approx(1.0054, rel=1e-9)
+    assert mirror.kc(8 * UA) == pytest.approx(1.0017, rel=1e-9)
+    assert mirror.kd(8 * UA) == pytest.approx(1.0039, rel=1e-9)
+    assert mirror.kd(2 * UA) == pytest.approx(1.0091, rel=1e-9)
 
 
 def test_fit_mirror_keeps_charge_and_discharge_apart():
-    current = np.array([1, 3, 9]) * UA
+    current = FORCED
     mirror = model.fit_mirror(current, 0.9 * current, 1.1 * current)
     assert mirror.kc(5 * UA) == pytest.approx(0.9, rel=1e-9)
     assert mirror.kd(5 * UA) == pytest.approx(1.1, rel=1e-9)
 
 
-def half_periods(ceff, a_up, a_down, currents):
-    t_up = ceff * model.DELTA_V / currents + a_up
-    t_down = ceff * model.DELTA_V / currents + a_down
+def half_periods(ceff, a_up, a_down, currents, kc=1.0, kd=1.0):
+    """Half periods with intercepts given as (a0, a1) of a0 + a1 / sqrt(I)."""
+    t_up = ceff * model.DELTA_V / (kc * currents) + model.intercept(*a_up, currents)
+    t_down = ceff * model.DELTA_V / (kd * currents) + model.intercept(*a_down, currents)
     return t_up, t_down
 
 
+def fit(currents, t_up, t_down, kc=1.0, kd=1.0):
+    return model.fit_reversal(currents, kc * currents, t_up, kd * currents, t_down)
+
+
+def test_intercept_known_answer():
+    assert model.intercept(10 * NS, 4e-12, 4 * UA) == pytest.approx(12 * NS, rel=1e-12)
+    assert model.Intercept(10 * NS, 4e-12)(1 * UA) == pytest.approx(14 * NS, rel=1e-12)
+
+
 def test_fit_reversal_known_answer():
-    currents = np.array([1, 3, 9]) * UA
-    t_up, t_down = half_periods(10.1 * PF, 18 * NS, 17 * NS, currents)
-    reversal = model.fit_reversal(currents, t_up, currents, t_down)
+    t_up, t_down = half_periods(10.1 * PF, (12 * NS, 6e-12), (18 * NS, 4e-12), FORCED)
+    reversal = fit(FORCED, t_up, t_down)
     assert reversal.ceff == pytest.approx(10.1 * PF, rel=1e-9)
-    assert reversal.a_up == pytest.approx(18 * NS, rel=1e-6)
-    assert reversal.a_down == pytest.approx(17 * NS, rel=1e-6)
+    assert reversal.up.constant == pytest.approx(12 * NS, rel=1e-6)
+    assert reversal.up.term == pytest.approx(6e-12, rel=1e-6)
+    assert reversal.a_up(1 * UA) == pytest.approx(18 * NS, rel=1e-6)
+    assert reversal.a_down(4 * UA) == pytest.approx(20 * NS, rel=1e-6)
+    assert reversal.residual == pytest.approx(0.0, abs=1e-13)
 
 
 def test_fit_reversal_keeps_edges_apart():
-    currents = np.array([1, 3, 9]) * UA
-    t_up, t_down = half_periods(10 * PF, 5 * NS, 30 * NS, currents)
-    reversal = model.fit_reversal(currents, t_up, currents, t_down)
-    assert reversal.a_up == pytest.approx(5 * NS, rel=1e-6)
-    assert reversal.a_down == pytest.approx(30 * NS, rel=1e-6)
+    t_up, t_down = half_periods(10 * PF, (5 * NS, 0.0), (30 * NS, 2e-12), FORCED)
+    reversal = fit(FORCED, t_up, t_down)
+    assert reversal.up.constant == pytest.approx(5 * NS, rel=1e-6)
+    assert reversal.up.term == pytest.approx(0.0, abs=1e-16)
+    assert reversal.down.constant == pytest.approx(30 * NS, rel=1e-6)
+    assert reversal.down.term == pytest.approx(2e-12, rel=1e-6)
+
+
+def test_fit_reversal_uses_each_ramp_current():
+    # Kc and Kd of 0.98 and 1.02 against a fit on the forced current alone
+    t_up, t_down = half_periods(10 * PF, (15 * NS, 0.0), (15 * NS, 0.0), FORCED, 0.98, 1.02)
+    reversal = fit(FORCED, t_up, t_down, 0.98, 1.02)
+    assert reversal.ceff == pytest.approx(10 * PF, rel=1e-9)
+    assert reversal.residual < 1e-13
+
+
+def test_fit_reversal_residual_of_one_bad_point():
+    t_up, t_down = half_periods(10 * PF, (15 * NS, 3e-12), (15 * NS, 3e-12), FORCED)
+    for index in (0, 4):
+        moved = t_down.copy()
+        moved[index] += 8 * NS
+        reversal = fit(FORCED, t_up, moved)
+        assert 1 * NS < reversal.residual < 8 * NS
 
 
 def test_delay_counted_once():
     # Each intercept holds about twice the loop delay (the delay, then the ramp
     # back over the overshoot). A model that added 4 td on top would read 35 ns
     # long at 0.8 V, 1.35% low.
-    currents = np.array([1, 3, 9]) * UA
-    t_up, t_down = half_periods(10.1 * PF, 2 * TD_TOP * NS, 2 * TD_BOTTOM * NS, currents)
-    reversal = model.fit_reversal(currents, t_up, currents, t_down)
-    converter = model.Converter(ideal_vtoi(), unit_mirror(), reversal)
+    t_up, t_down = half_periods(10.1 * PF, (2 * TD_TOP * NS, 0.0), (2 * TD_BOTTOM * NS, 0.0),
+                                FORCED)
+    reversal = fit(FORCED, t_up, t_down)
+    converter = converter_of(reversal)
     expected = 1 / (2 * 10.1 * PF * model.DELTA_V / (8 * UA) + 2 * (TD_TOP + TD_BOTTOM) * NS)
     assert float(converter.frequency(0.8)) == pytest.approx(expected, rel=1e-5)
     assert expected == pytest.approx(390.625e3, rel=1e-6)
@@ -157,7 +254,7 @@ def test_agreement_picks_worst_in_both_orders():
 
 
 def test_sweep_of_a_straight_line():
-    converter = model.Converter(ideal_vtoi(), unit_mirror(), model.Reversal(10 * PF, 0.0, 0.0))
+    converter = converter_of(model.Reversal(10 * PF, constant(0.0), constant(0.0)))
     vin, f, linearity = model.sweep(converter)
     assert vin.size == 701
     assert vin[0] == pytest.approx(0.1) and vin[-1] == pytest.approx(0.8)
@@ -166,10 +263,180 @@ def test_sweep_of_a_straight_line():
 
 
 def test_sweep_of_a_delay_bends_the_line():
-    reversal = model.Reversal(10 * PF, 20 * NS, 20 * NS)
-    converter = model.Converter(ideal_vtoi(), unit_mirror(), reversal)
-    _, _, linearity = model.sweep(converter)
+    reversal = model.Reversal(10 * PF, constant(20 * NS), constant(20 * NS))
+    _, _, linearity = model.sweep(converter_of(reversal))
     assert 0.05 < linearity < 0.5
+
+
+def test_linearity_difference_known_answer():
+    vin = np.linspace(0.1, 0.8, 8)
+    straight = 500e3 * vin
+    bent = straight.copy()
+    bent[3] += 0.004 * 400e3
+    difference = model.linearity_difference(vin, bent, straight)
+    assert 0.2 < difference < 0.4
+    assert model.linearity_difference(vin, straight, bent) == pytest.approx(-difference)
+
+
+def test_linearity_difference_refuses_garbled_points():
+    vin = np.linspace(0.1, 0.8, 8)
+    with pytest.raises(MeasurementError):
+        model.linearity_difference(vin, 500e3 * vin, np.full(8, np.nan))
+    with pytest.raises(MeasurementError):
+        model.linearity_difference(vin, 500e3 * vin, 500e3 * vin[:7])
+
+
+# Trim
+
+def test_capacitance_known_answer():
+    assert model.capacitance(7.3 * PF, 44 * FF, 64) == pytest.approx(10.116 * PF, rel=1e-12)
+
+
+def test_fit_trim_known_answer():
+    codes = np.array([0, 64, 127])
+    trim = model.fit_trim(codes, 7.3 * PF + codes * 44.6 * FF)
+    assert trim.fixed == pytest.approx(7.3 * PF, rel=1e-9)
+    assert trim.unit == pytest.approx(44.6 * FF, rel=1e-9)
+    assert trim.ceff(100) == pytest.approx(11.76 * PF, rel=1e-9)
+    assert trim.deviation == pytest.approx(0.0, abs=1e-20)
+
+
+def test_fit_trim_deviation_of_a_bent_line():
+    codes = np.array([0, 64, 127])
+    ceff = 7.3 * PF + codes * 44.6 * FF
+    for index in (0, 1):
+        bent = ceff.copy()
+        bent[index] += 30 * FF
+        trim = model.fit_trim(codes, bent)
+        assert 5 * FF < trim.deviation < 30 * FF
+
+
+@pytest.mark.parametrize("codes, ceff", [
+    ([0, 127], [12 * PF, 7 * PF]),
+    ([64, 64], [10 * PF, 10.1 * PF]),
+    ([0, 127], [7 * PF, np.nan]),
+    ([0, 64, 127], [7 * PF, 10 * PF]),
+])
+def test_fit_trim_refuses_bad_points(codes, ceff):
+    with pytest.raises(MeasurementError):
+        model.fit_trim(codes, ceff)
+
+
+def test_code_ceff_recovers_another_code():
+    # Intercepts that follow the ramp slope: at 7.4 pF and 8 uA the slope is that
+    # of 10.1 pF and 10.92 uA
+    reversal = model.Reversal(10.1 * PF, model.Intercept(12 * NS, 8e-12), model.Intercept(18 * NS, 6e-12))
+    current, ceff = 8 * UA, 7.4 * PF
+    same_slope = current * 10.1 / 7.4
+    t_up = ceff / (0.99 * current) + reversal.up(same_slope)
+    t_down = ceff / (1.01 * current) + reversal.down(same_slope)
+    found = model.code_ceff(reversal, current, 0.99 * current, t_up, 1.01 * current, t_down)
+    assert found == pytest.approx(ceff, rel=1e-9)
+
+    # Intercepts taken at the forced current would miss it
+    t_up = ceff / (0.99 * current) + reversal.up(current)
+    t_down = ceff / (1.01 * current) + reversal.down(current)
+    missed = model.code_ceff(reversal, current, 0.99 * current, t_up, 1.01 * current, t_down)
+    assert abs(missed / ceff - 1) > 1e-4
+
+
+@pytest.mark.parametrize("t_up", [np.nan, -1 * US, 1 * NS])
+def test_code_ceff_refuses_bad_half_periods(t_up):
+    reversal = model.Reversal(10 * PF, constant(15 * NS), constant(15 * NS))
+    with pytest.raises(MeasurementError):
+        model.code_ceff(reversal, 8 * UA, 8 * UA, t_up, 8 * UA, 1 * NS)
+
+
+def test_converter_follows_the_code():
+    reversal = model.Reversal(10 * PF, model.Intercept(0.0, 20e-12), constant(0.0))
+    converter = converter_of(reversal, model.Trim(7 * PF, 50 * FF))
+
+    # Code 64 is 10.2 pF; code 0 is 7 pF, whose ramp at 8 uA is as steep as 11.43 uA at 10 pF
+    expected = 1 / (2 * 10.2 * PF / (8 * UA) + 20e-12 / np.sqrt(8 * UA * 10 / 10.2))
+    assert float(converter.frequency(0.8)) == pytest.approx(expected, rel=1e-9)
+    expected = 1 / (2 * 7 * PF / (8 * UA) + 20e-12 / np.sqrt(8 * UA * 10 / 7))
+    assert float(converter.frequency(0.8, 0)) == pytest.approx(expected, rel=1e-9)
+
+
+def test_trim_code_known_answer():
+    # No intercepts: code 60 gives 10 pF and 400 kHz at 8 uA
+    reversal = model.Reversal(10 * PF, constant(0.0), constant(0.0))
+    converter = converter_of(reversal, model.Trim(7 * PF, 50 * FF))
+    assert float(converter.frequency(0.8, 60)) == pytest.approx(400e3, rel=1e-12)
+    assert model.trim_code(converter) == 60
+
+
+def test_trim_code_takes_the_nearer_neighbour():
+    # Codes 60 and 61 give 400.0 and 398.0 kHz
+    reversal = model.Reversal(10 * PF, constant(0.0), constant(0.0))
+    converter = converter_of(reversal, model.Trim(7 * PF, 50 * FF))
+    assert model.trim_code(converter, target=399.2e3) == 60
+    assert model.trim_code(converter, target=398.8e3) == 61
+
+
+def test_trim_code_stops_at_the_ends():
+    reversal = model.Reversal(10 * PF, constant(0.0), constant(0.0))
+    converter = converter_of(reversal, model.Trim(7 * PF, 50 * FF))
+    assert model.trim_code(converter, target=600e3) == 0
+    assert model.trim_code(converter, target=300e3) == 127
+
+
+def test_trim_code_refuses_a_broken_model():
+    reversal = model.Reversal(10 * PF, constant(0.0), constant(0.0))
+    converter = converter_of(reversal, model.Trim(7 * PF, np.nan))
+    with pytest.raises(MeasurementError):
+        model.trim_code(converter)
+
+
+# Block runs at tt
+
+def blocks_tt():
+    path = Path(__file__).parent / "cases" / "model" / "blocks_tt.txt"
+    rows = [line.split() for line in path.read_text().splitlines()
+            if line.strip() and not line.startswith("#")][1:]
+    reference = np.array([[float(value) for value in row] for row in rows if row[0] == "64"])
+    codes = {int(row[0]): (float(row[1]) * UA, float(row[4]) * NS, float(row[5]) * NS)
+             for row in rows if row[0] != "64"}
+    current, ic, id_ = reference[:, 1:4].T * UA
+    t_up, t_down = reference[:, 4:6].T * NS
+    return current, ic, id_, t_up, t_down, codes
+
+
+def test_reversal_fit_holds_on_the_block_runs():
+    current, ic, id_, t_up, t_down, _ = blocks_tt()
+    mirror = model.fit_mirror(current, ic, id_)
+    reversal = model.fit_reversal(current, mirror.kc(current) * current, t_up,
+                                  mirror.kd(current) * current, t_down)
+    print(f"Ceff {reversal.ceff / PF:.4f} pF, residual {reversal.residual / NS:.3f} ns")
+    assert reversal.ceff == pytest.approx(10.067 * PF, rel=1e-3)
+    assert reversal.residual < 0.5 * NS
+
+    # Kd taken as a quadratic in I itself misses the slow ramps by several ns
+    kd = np.polyval(np.polyfit(current, id_ / current, 2), current)
+    bent = model.fit_reversal(current, ic, t_up, kd * current, t_down)
+    assert bent.residual > 2 * NS
+
+
+def test_trim_from_the_block_runs():
+    current, ic, id_, t_up, t_down, codes = blocks_tt()
+    mirror = model.fit_mirror(current, ic, id_)
+    reversal = model.fit_reversal(current, mirror.kc(current) * current, t_up,
+                                  mirror.kd(current) * current, t_down)
+    ceff = {model.REFERENCE_CODE: reversal.ceff}
+    for code, (level, code_up, code_down) in codes.items():
+        ceff[code] = model.code_ceff(reversal, level, mirror.kc(level) * level, code_up,
+                                     mirror.kd(level) * level, code_down)
+    trim = model.fit_trim(sorted(ceff), [ceff[code] for code in sorted(ceff)])
+    print(f"Ceff at codes 0 and 127: {ceff[0] / PF:.4f} and {ceff[127] / PF:.4f} pF, "
+          f"Cu {trim.unit / FF:.2f} fF")
+    assert ceff[0] == pytest.approx(7.237 * PF, rel=2e-3)
+    assert ceff[127] == pytest.approx(12.827 * PF, rel=2e-3)
+    assert trim.unit == pytest.approx(44.0 * FF, rel=0.01)
+
+    # R0 of 101.28 kOhm puts 7.9 uA into the cell at 0.8 V
+    vtoi = model.VtoI(1.0, 0.0, np.array([101.28e3]))
+    converter = model.Converter(vtoi, mirror, reversal, trim)
+    assert model.trim_code(converter) == 57
 
 
 # Bad block output
@@ -185,20 +452,38 @@ def test_fit_vtoi_refuses_bad_points(columns):
         model.fit_vtoi(*columns)
 
 
-def test_fit_reversal_refuses_one_current():
+def test_fit_reversal_refuses_three_currents():
+    currents = np.array([1, 3, 9, 9]) * UA
+    t_up, t_down = half_periods(10 * PF, (15 * NS, 0.0), (15 * NS, 0.0), currents)
+    with pytest.raises(MeasurementError, match="four"):
+        fit(currents, t_up, t_down)
+
+
+@pytest.mark.parametrize("index, value", [(0, np.nan), (2, -1 * US), (4, 0.0)])
+def test_fit_reversal_refuses_bad_half_periods(index, value):
+    t_up, t_down = half_periods(10 * PF, (15 * NS, 0.0), (15 * NS, 0.0), FORCED)
+    t_down[index] = value
     with pytest.raises(MeasurementError):
-        model.fit_reversal([1 * UA, 1 * UA], [10 * US, 10 * US], [1 * UA, 1 * UA], [10 * US, 10 * US])
+        fit(FORCED, t_up, t_down)
 
 
 def test_read_figures_known_answer():
     text = "note: something\ngain = 0.9995\ncomp_n_noise_uv = 139.281\n"
-    assert model_bench.read_figures(text) == {"gain": 0.9995, "comp_n_noise_uv": 139.281}
+    assert decks.read_figures(text) == {"gain": 0.9995, "comp_n_noise_uv": 139.281}
 
 
 @pytest.mark.parametrize("text", ["sense_v_1 = abc\n", "sense_v_1 = nan\n"])
 def test_read_figures_refuses_garbled(text):
     with pytest.raises(MeasurementError):
-        model_bench.read_figures(text)
+        decks.read_figures(text)
+
+
+def test_check_residual_at_the_limit():
+    model_bench.check_residual(0.0)
+    model_bench.check_residual(0.99)
+    for residual in (1.01, 7.1, np.nan):
+        with pytest.raises(MeasurementError, match="reversal fit"):
+            model_bench.check_residual(residual)
 
 
 def test_series_refuses_a_missing_figure():
@@ -285,7 +570,7 @@ def test_expand_drops_listed_cells_and_inlines_levels_above(tmp_path):
     (tmp_path / "deck.spice").write_text(
         "* deck\n.lib models.lib mos_tt\n.param vdd=3.3 vdd_core=1.2\n.param iset=1u\n"
         ".include top.spice\nX1 1 0 top\n.end\n")
-    lines = model_bench.expand(tmp_path / "deck.spice", {"leaf"}, {"vdd", "vdd_core"})
+    lines = decks.expand(tmp_path / "deck.spice", {"leaf"}, {"vdd", "vdd_core"})
     text = "\n".join(lines)
     assert ".subckt top a b" in text
     assert ".subckt leaf" not in text
@@ -310,7 +595,7 @@ def test_prepare_refuses_a_second_definition(tmp_path, monkeypatch):
 def test_expand_sets_a_named_parameter(tmp_path):
     (tmp_path / "deck.spice").write_text(
         "* deck\n.param full_scale_period=2.6u\n.param vdd=3.3\nR1 1 0 1k\n.end\n")
-    lines = model_bench.expand(tmp_path / "deck.spice", set(), {"vdd"},
+    lines = decks.expand(tmp_path / "deck.spice", set(), {"vdd"},
                                settings={"full_scale_period": 3.9e-6})
     assert ".param full_scale_period=3.9e-06" in lines
     assert not any("2.6u" in line for line in lines)

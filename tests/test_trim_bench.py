@@ -22,14 +22,36 @@ def test_code_outside_range_fails(code):
 
 def test_interpolation_is_linear_in_period():
     # Periods of 1.8 us at code 0 and 3.3 us at code 127
-    assert interpolate(1.8e-6, 3.3e-6, 2.5e-6) == pytest.approx(127 * 0.7 / 1.5)
-    assert interpolate(1.8e-6, 3.3e-6, 1.8e-6) == pytest.approx(0)
-    assert interpolate(1.8e-6, 3.3e-6, 3.3e-6) == pytest.approx(127)
+    ends = {0: 1 / 1.8e-6, 127: 1 / 3.3e-6}
+    assert interpolate(ends, 1 / 2.5e-6) == pytest.approx(127 * 0.7 / 1.5)
+    assert interpolate(ends, 1 / 1.8e-6) == pytest.approx(0)
+    assert interpolate(ends, 1 / 3.3e-6) == pytest.approx(127)
+
+
+def test_interpolation_takes_the_segment_of_the_target():
+    # A bent line: 2.60 us at 63 and 2.65 us at 64
+    runs = {0: 1 / 1.8e-6, 63: 1 / 2.60e-6, 64: 1 / 2.65e-6, 127: 1 / 3.3e-6}
+    assert interpolate(runs, 1 / 2.2e-6) == pytest.approx(63 * 0.4 / 0.8)
+    assert interpolate(runs, 1 / 2.625e-6) == pytest.approx(63.5)
+    assert interpolate(runs, 1 / 3.0e-6) == pytest.approx(64 + 63 * 0.35 / 0.65)
+
+
+def test_interpolation_past_the_ends_leaves_the_range():
+    runs = {0: 1 / 1.8e-6, 63: 1 / 2.60e-6, 64: 1 / 2.65e-6, 127: 1 / 3.3e-6}
+    assert interpolate(runs, 1 / 1.7e-6) < 0
+    assert interpolate(runs, 1 / 3.4e-6) > 127
 
 
 def test_interpolation_with_swapped_ends_fails():
     with pytest.raises(MeasurementError, match="not longer"):
-        interpolate(3.3e-6, 1.8e-6, 2.5e-6)
+        interpolate({0: 1 / 3.3e-6, 127: 1 / 1.8e-6}, 1 / 2.5e-6)
+    with pytest.raises(MeasurementError, match="not longer"):
+        interpolate({0: 1 / 1.8e-6, 63: 1 / 2.7e-6, 64: 1 / 2.65e-6, 127: 1 / 3.3e-6}, 1 / 2.2e-6)
+
+
+def test_interpolation_of_one_code_fails():
+    with pytest.raises(MeasurementError, match="two codes"):
+        interpolate({64: 385e3})
 
 
 def test_neighbours_take_the_other_side():
