@@ -1,4 +1,4 @@
-* napvfc trim search run
+* napvfc at one trim code
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -6,23 +6,18 @@
 .param vdd=3.3 vdd_core=1.2
 .options method=gear maxord=1 reltol=1e-4
 
-* trim pins (the code XOR 64) and run length, which the trim bench sets
-.param pin0=0
-.param pin1=0
-.param pin2=0
-.param pin3=0
-.param pin4=0
-.param pin5=0
-.param pin6=0
+* trim code and run length, which the trim bench sets
+* Pin k carries bit k of the code, pin 6 inverted, so that all-low pins give code 64.
+.param code=64
 .param stop_time=30u
 .csparam run_stop = {stop_time}
-.csparam level0 = {pin0 * vdd_core}
-.csparam level1 = {pin1 * vdd_core}
-.csparam level2 = {pin2 * vdd_core}
-.csparam level3 = {pin3 * vdd_core}
-.csparam level4 = {pin4 * vdd_core}
-.csparam level5 = {pin5 * vdd_core}
-.csparam level6 = {pin6 * vdd_core}
+.csparam level0 = {vdd_core * (floor(code / 1) - 2 * floor(code / 2))}
+.csparam level1 = {vdd_core * (floor(code / 2) - 2 * floor(code / 4))}
+.csparam level2 = {vdd_core * (floor(code / 4) - 2 * floor(code / 8))}
+.csparam level3 = {vdd_core * (floor(code / 8) - 2 * floor(code / 16))}
+.csparam level4 = {vdd_core * (floor(code / 16) - 2 * floor(code / 32))}
+.csparam level5 = {vdd_core * (floor(code / 32) - 2 * floor(code / 64))}
+.csparam level6 = {vdd_core * (1 - floor(code / 64) + 2 * floor(code / 128))}
 
 .include harness.spice
 

@@ -155,6 +155,12 @@ def measure_trim_range(folder):
     return figures
 
 
+def measure_trimmed(folder):
+    table = read_run("trimmed", folder / "trim.txt", [FOUT, RESET_N])
+    falling, _ = falling_after_release(table)
+    return [("f_khz", frequency(falling, 2, 4) / 1e3)]
+
+
 BENCHES = {
     "fullscale": measure_fullscale,
     "psens": measure_psens,
@@ -162,6 +168,7 @@ BENCHES = {
     "transfer": measure_transfer,
     "transfer15": partial(measure_transfer, bench="transfer15"),
     "trim_range": measure_trim_range,
+    "trimmed": measure_trimmed,
 }
 
 

@@ -12,7 +12,6 @@ from napvfc.wrdata import read_wrdata
 
 TARGET_HZ = 400e3
 CODES = 128
-MSB = 64
 CARRY = (63, 64)
 MAX_STEPS = 4
 
@@ -29,11 +28,10 @@ def progress(message):
     print(f"trim: {message}", file=sys.stderr, flush=True)
 
 
-def pins(code):
-    """Trim pin levels for a code: the MSB pin is inverted, so all-low pins give 64."""
+def check_code(code):
     if not 0 <= code < CODES or int(code) != code:
         raise MeasurementError(f"code {code} is outside 0 to {CODES - 1}")
-    return [(code ^ MSB) >> bit & 1 for bit in range(7)]
+    return int(code)
 
 
 def line_code(first, second, target_period):
@@ -93,8 +91,7 @@ class Search:
         """Frequency at 0.8 V input over periods 2 to 4 after release."""
         folder = self.folder / f"code_{code:03d}"
         folder.mkdir(exist_ok=True)
-        settings = {f"pin{bit}": level for bit, level in enumerate(pins(code))}
-        settings["stop_time"] = stop
+        settings = {"code": check_code(code), "stop_time": stop}
         deck = prepare(BENCH / "trim.spice", folder / "trim.sp", self.header, self.netlist, settings)
         simulate(deck, progress)
         table = read_wrdata(folder / "trim.txt", ["v(fout)", "v(rst_n)"])

@@ -59,7 +59,7 @@ def edit_column(path, column, change):
 
 # Figures of the synthetic cases
 
-@pytest.mark.parametrize("bench", ["fullscale", "startup", "transfer", "transfer15", "psens", "trim_range"])
+@pytest.mark.parametrize("bench", ["fullscale", "startup", "transfer", "transfer15", "psens", "trim_range", "trimmed"])
 def test_bench_figures(tmp_path, bench):
     folder = copy_case(tmp_path, bench)
     result = run(bench, folder)
@@ -115,7 +115,7 @@ def test_unknown_bench_fails(tmp_path):
     assert result.returncode != 0 and result.stdout == ""
 
 
-@pytest.mark.parametrize("bench", ["fullscale", "startup", "transfer", "transfer15", "psens", "trim_range"])
+@pytest.mark.parametrize("bench", ["fullscale", "startup", "transfer", "transfer15", "psens", "trim_range", "trimmed"])
 def test_missing_file_fails(tmp_path, bench):
     assert_fails(run(bench, tmp_path), "txt")
 

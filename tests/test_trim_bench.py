@@ -1,23 +1,26 @@
 """Trim search arithmetic"""
 
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from napvfc.errors import MeasurementError
-from napvfc.trim_bench import best_code, carry_step, interpolate, neighbours, next_step, pins
+from napvfc.trim_bench import (best_code, carry_step, check_code, interpolate, neighbours,
+                                next_step)
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
-def test_all_low_pins_are_code_64():
-    print("checking the pin word of codes 64, 0, 127 and 57")
-    assert pins(64) == [0] * 7
-    assert pins(0) == [0, 0, 0, 0, 0, 0, 1]
-    assert pins(127) == [1, 1, 1, 1, 1, 1, 0]
-    assert pins(57) == [1, 0, 0, 1, 1, 1, 1]
+def test_codes_inside_the_range_pass():
+    print("checking the range of trim codes")
+    assert [check_code(code) for code in (0, 57, 64, 127)] == [0, 57, 64, 127]
 
 
 @pytest.mark.parametrize("code", [-1, 128, 3.5])
 def test_code_outside_range_fails(code):
     with pytest.raises(MeasurementError, match="outside 0 to 127"):
-        pins(code)
+        check_code(code)
 
 
 def test_interpolation_is_linear_in_period():
@@ -100,3 +103,20 @@ def test_walk_follows_a_bent_line():
 def test_walk_stops_at_the_ends():
     assert next_step({126: 401.5e3, 127: 400.7e3}) is None
     assert next_step({0: 398.0e3, 1: 396.6e3}) is None
+
+
+@pytest.mark.parametrize("code", [0, 57, 64, 127])
+def test_deck_pins_carry_the_code_with_the_msb_inverted(tmp_path, code):
+    # Evaluate the deck's own pin expressions in ngspice, with vdd_core at 1 V
+    deck = (ROOT / "bench" / "trim.spice").read_text().splitlines()
+    levels = [line for line in deck if line.startswith(".csparam level")]
+    assert len(levels) == 7
+    lines = ["* pins", f".param code={code} vdd_core=1", *levels, "V1 a 0 1", "R1 a 0 1",
+             ".control", "echo pins " + " ".join(f"$&level{bit}" for bit in range(7)), ".endc", ".end"]
+    (tmp_path / "pins.spice").write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", "pins.spice"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=60)
+    printed = [line for line in result.stdout.splitlines() if line.startswith("pins ")]
+    assert len(printed) == 1, result.stdout + result.stderr
+    pins = [round(float(value)) for value in printed[0].split()[1:]]
+    assert pins == [(code ^ 64) >> bit & 1 for bit in range(7)]

@@ -234,6 +234,24 @@ def make_trim_range():
     write_expected(folder, figures)
 
 
+def make_trimmed():
+    folder = HERE / "trimmed"
+    folder.mkdir(exist_ok=True)
+
+    # One code near 400 kHz, periods unequal so that a window off by one reads apart
+    release = 2.0 * US
+    periods = np.array([2.53, 2.49, 2.51, 2.48, 2.52]) * US
+    highs_pairs, falls = converter_edges(release, release + 0.7 * US, periods,
+                                         0.5 * np.append(periods, periods[-1]))
+    stop = falls[-1] + 0.5 * US
+    fout = pulses(highs_pairs)
+    rst = reset_corners(release)
+    grid = time_grid(stop, fout, rst)
+    write_wrdata(folder / "trim.txt", {
+        "time": grid, "v(fout)": sample(fout, grid, LOW), "v(rst_n)": sample(rst, grid, LOW)})
+    write_expected(folder, {"f_khz": 3 / (falls[4] - falls[1]) / 1e3})
+
+
 if __name__ == "__main__":
     make_fullscale()
     make_startup()
@@ -241,3 +259,4 @@ if __name__ == "__main__":
     make_transfer15()
     make_psens()
     make_trim_range()
+    make_trimmed()
