@@ -11,6 +11,7 @@
 .param code=64
 .param stop_time=30u
 .csparam run_stop = {stop_time}
+.csparam trim_code = {code}
 .csparam level0 = {vdd_core * (floor(code / 1) - 2 * floor(code / 2))}
 .csparam level1 = {vdd_core * (floor(code / 2) - 2 * floor(code / 4))}
 .csparam level2 = {vdd_core * (floor(code / 4) - 2 * floor(code / 8))}
@@ -40,6 +41,7 @@ alter vtrim5 dc = $&level5
 alter vtrim6 dc = $&level6
 tran 2n $&run_stop 0 5n
 wrdata trim.txt v(fout) v(rst_n)
+echo "code = $&trim_code"
 .endc
 
 .end
