@@ -66,7 +66,7 @@ PLOT_OPTIONS ?=
 SWEEP_TEMPERATURES := -40,0,27,85,125
 SWEEP_SUPPLIES := 3.0,3.15,3.3,3.45,3.6
 
-.PHONY: plots sweep-supply-temp transfer15
+.PHONY: plots sweep-supply-temp sweep-trimmed transfer15
 
 plots:
 	$(PYTHON) doc/plots.py $(PLOTS) --run $(RUN) --temperature build/sweep_temperature \
@@ -77,6 +77,15 @@ sweep-supply-temp:
 		-j 2 --out build/sweep_temperature
 	signoff sim $(CONFIG) fullscale --corner tt --samples 0 --at vdd=$(SWEEP_SUPPLIES) \
 		-j 2 --out build/sweep_supply
+
+# Drift of a converter trimmed at tt, 27 C and 3.3 V (TRIM_CODE from bench trim at tt)
+TRIM_CODE ?= 64
+
+sweep-trimmed:
+	signoff sim $(CONFIG) trimmed --corner tt --samples 0 --at code=$(TRIM_CODE) \
+		--at temp=$(SWEEP_TEMPERATURES) -j 2 --out build/sweep_trimmed_temperature
+	signoff sim $(CONFIG) trimmed --corner tt --samples 0 --at code=$(TRIM_CODE) \
+		--at vdd=$(SWEEP_SUPPLIES) -j 2 --out build/sweep_trimmed_supply
 
 transfer15:
 	signoff sim bench/transfer15.toml transfer15 --corner tt,ss_cold,ff_hot -j 2 \

@@ -158,3 +158,33 @@ The first latch-ratio deck of vfc_trim kept a figure of one dc analysis in a vec
 and used it after the next analysis, where it no longer existed ("RHS invalid"). Each
 half of a bit is now one dc sweep of two sources, with the worst value carried in a
 control variable.
+
+Major carry widened by fixed routing on every bit net
+-----------------------------------------------------
+With the trim transistors below the mirrors, the trim search on the extracted core
+(``signoff sim signoff/napvfc.toml trim``) read a step of 1.02% at tt and 1.08% at
+ff_hot from code 63 to code 64, over the 1% of row carry_step, where one code is about
+0.43%. A bit net adds its capacitance to vss, tb and tp only while the bit is off, and
+each bit net carried about 14 fF of it whatever its weight (70 to 100 um of lane and a
+connector across both trim rows beside tb and tp), so code 64, with bits 0 to 5 off,
+held about 41 fF more than code 63 beyond the one unit. The ties, at first 1 um wide,
+added about 4 fF of channel and junction to each off bit as well. The ties were cut to
+the kit's least width (0.3 um), which brought the step to 0.89 and 0.94%, and the trim
+transistors were then drawn beside the array with short lanes, each bit's connector
+kept away from its own tb and tp, which cut the excess to 12 fF and the step to 0.61
+to 0.65% at the three corners.
+
+Cf plates cut off from vc
+-------------------------
+Shrinking the four Cf plates from 34.4 to 33.7 um, to bring the code-64 frequency
+back to its centre, left them off vc in LVS ("port vc lacks 7 cap_cmim top plate"),
+because the TopMetal2 spines that join the plates stood at fixed columns of the unit
+grid, which no longer landed inside the smaller plates. The spine columns are now taken
+from the plate centres.
+
+Trim tap ring open
+------------------
+After the trim rows were turned beside the array, LVS of vfc_cdc reported a device that
+reached its net only through the substrate, because the straps from the trim ring to
+the block ring were placed with the coordinates of the unturned cell. The strap points
+are now transformed with the rows.

@@ -60,8 +60,7 @@ WELL_PAST_TAP = 0.24
 
 # Capacitor array
 UNIT_SPACE = 2.0
-BIT_LANE_PITCH = 2.0
-JOG_PITCH = 1.6
+BIT_LANE_PITCH = 1.0
 CF_GAP = 2.4
 CF_SPACE = 3.0
 CF_STRAP = 2.0
@@ -76,7 +75,11 @@ VSS_STACK_CLEARANCE = 2.2
 VSS_STRAP = 1.0
 JOG_CLEARANCE = 1.5
 
-# Trim columns
+# Trim columns, bottom to top once turned beside the array
+TRIM_ORDER = (6, 3, 1, 0, 2, 4, 5)
+TRIM_CLEARANCE = 1.5
+BIT_CONNECTOR_SPACE = 1.6
+VDD_FEED = 0.6
 TRIM_GAP = 3.0
 DEVICE_GAP = 1.0
 BIT_GAP = 2.0
@@ -445,6 +448,13 @@ class Capacitor:
     def ring(self, row, column):
         return row in (0, self.rows - 1) or column in (0, self.columns - 1)
 
+    def reach(self, canvas):
+        """How far the array and its vss stacks reach left of its centre."""
+        unit_cell = canvas.device_cell(self.template)
+        size, metal = canvas.extent(unit_cell, "MIM"), canvas.extent(unit_cell, "Metal5")
+        width = self.columns * (size.width() + UNIT_SPACE) - UNIT_SPACE
+        return width / 2 + size.left - metal.left + VSS_STACK_CLEARANCE + TOP_WIDTH / 2
+
     def draw(self, canvas, xc, y0):
         """Place the array centred on x = xc with the MIM of the lower Cf plates at y0."""
         unit_cell = canvas.device_cell(self.template)
@@ -490,6 +500,10 @@ class Capacitor:
                     segments.append((row, start, column - 1))
                     start = None
 
+        # Keep the right end of each row's strip for the trim ties
+        ends = [cells[row, last]["MIM"].center() for row, first, last in segments if last == self.columns - 2]
+        self.strip_ends = [(draw.snap(end.x), draw.snap(end.y)) for end in ends]
+
         # Take each inner dummy's top plate up to the ring on TopMetal2
         for row in range(1, self.rows - 1):
             for column in range(1, self.columns - 1):
@@ -500,6 +514,8 @@ class Capacitor:
                     top_via(canvas, x, low)
                     top_via(canvas, x, high)
                     canvas.box("TopMetal2", x - SPINE / 2, low - SPINE / 2, x + SPINE / 2, high + SPINE / 2)
+
+        self.middle = draw.snap((cells[1, 0]["MIM"].bottom + cells[self.rows - 2, 0]["MIM"].top) / 2)
 
         # Place Cf below and above, centred
         self.plates = [[], []]
@@ -529,10 +545,12 @@ class Capacitor:
                     else:
                         canvas.box("Metal5", x - CF_STRAP / 2, ring_top - 0.5, x + CF_STRAP / 2, m5.bottom + 0.5)
 
-        # Join the rows and Cf on TopMetal2 spines
-        inner = self.columns - 2
-        left = 1 + max(0, inner // 4 - 1)
-        spines = sorted({left, self.columns - 1 - left})
+        # Join the rows and Cf on TopMetal2 spines, one over the middle of each Cf plate
+        columns = [column for column in range(1, self.columns - 1)
+                   if all(self.grid[row][column] is not None for row in range(1, self.rows - 1))]
+        spines = sorted({min(columns, key=lambda column: abs(cells[1, column]["MIM"].center().x
+                                                              - plate["MIM"].center().x))
+                         for plates in self.plates for plate in plates})
         for column in spines:
             x = draw.snap(cells[1, column]["MIM"].center().x)
             ys = [draw.snap(cells[row, column]["MIM"].center().y)
@@ -700,6 +718,114 @@ def trim_clusters(devices):
     return nmos, pmos
 
 
+class Trim:
+    """Both trim rows in a cell of their own, turned a quarter left into place
+    beside the array: the bits run upwards and the PMOS row faces the bit lanes."""
+
+    def __init__(self, canvas, nmos, pmos, vss, vdd, vc, lanes):
+        # Put the small bits in the middle, beside their rows
+        position = {bit: index for index, bit in enumerate(TRIM_ORDER)}
+
+        def key(cluster):
+            bit = int(TRIM.match(cluster[0].name).group(2))
+            return position.get(bit, len(position) + bit)
+
+        nmos, pmos = sorted(nmos, key=key), sorted(pmos, key=key)
+        self.ntrim = TrimRow(canvas, nmos, vss, vc, -1)
+        self.ptrim = TrimRow(canvas, pmos, vdd, vc, 1)
+        self.count = len(nmos)
+        self.lanes = lanes
+
+    def draw(self, canvas):
+        """Draw in the cell's own frame, the vc line at x = 0 and the bits along x."""
+        ntrim, ptrim = self.ntrim, self.ptrim
+        x_trim = draw.snap(TRIM_GAP / 2 + RING)
+        starts, connectors, bit_nets = [], {}, {}
+        x = draw.snap(x_trim + MARGIN)
+        for index in range(self.count):
+            starts.append(x)
+            nets = unique(ntrim.nets(index) + ptrim.nets(index))
+
+            # Keep the bit's own connector apart from its gate nets
+            bit = [net for net in nets if net in self.lanes]
+            others = [net for net in nets if net not in bit]
+            offset = CONNECTOR_FIRST
+            for net in bit:
+                connectors[index, net] = draw.snap(x + offset)
+                bit_nets[index] = net
+                offset += BIT_CONNECTOR_SPACE
+            for net in others:
+                connectors[index, net] = draw.snap(x + offset)
+                offset += CONNECTOR_PITCH
+            width = max(ntrim.widths[index], ptrim.widths[index], offset - CONNECTOR_PITCH + CONNECTOR_FIRST)
+            x = draw.snap(x + width + BIT_GAP)
+        x_ring = draw.snap(x - BIT_GAP + MARGIN)
+
+        n_top = draw.snap(ntrim.height)
+        p_bottom = draw.snap(n_top + 2 * RING + RING_GAP)
+        p_top = draw.snap(p_bottom + ptrim.height)
+        points, vc_ys = {}, []
+        for row, bottom, top, kind in ((ntrim, 0, n_top, "p"), (ptrim, p_bottom, p_top, "n")):
+            y, xs = row.draw(canvas, starts, bottom, top, connectors, points)
+            canvas.wire("Metal2", [(0, y), (max(xs), y)], PAD_TRACK)
+            canvas.via(0, y, "Metal2", "Metal3")
+            vc_ys.append(y)
+            canvas.tap_ring(kind, x_trim, bottom, x_ring, top, RING)
+        canvas.wire("Metal3", [(0, min(vc_ys)), (0, max(vc_ys))])
+
+        # Run each bit's connector out past the well ring, and join the other tracks
+        self.exit = draw.snap(p_top + RING + WELL_PAST_TAP + JOG_CLEARANCE)
+        self.exits, self.labels = {}, {}
+        for (index, net), ys in points.items():
+            x = connectors[index, net]
+            if bit_nets.get(index) == net and self.lanes[net].ys:
+                canvas.via(x, self.exit, "Metal2", "Metal3")
+                self.exits[net] = x
+                ys = ys + [self.exit]
+            if len(ys) == 1:
+                ys = ys + [ys[0] + 1.0]
+            canvas.wire("Metal3", [(x, min(ys)), (x, max(ys))])
+            self.labels.setdefault(net, (x, draw.snap((min(ys) + max(ys)) / 2)))
+
+        self.frame = pya.DBox(0, -RING, x_ring + RING, self.exit)
+        self.vc_frame = (0, max(vc_ys))
+        self.vdd_frame = (draw.snap(x_trim - RING / 2), draw.snap((p_bottom + p_top) / 2))
+        self.strap_frame = [draw.snap(x_trim + (x_ring - x_trim) * share) for share in (0.25, 0.5, 0.75)]
+
+    def place(self, canvas, left, middle, lanes):
+        """Draw the cell with its exit side at x = left, centred on y = middle, and
+        join each bit to its lane by a Metal2 jog."""
+        cell = canvas.layout.create_cell(f"{NAME}_trim")
+        top, canvas.top = canvas.top, cell
+        try:
+            self.draw(canvas)
+        finally:
+            canvas.top = top
+        frame = self.frame
+        trans = pya.DCplxTrans(1.0, 90, False, draw.snap(left + frame.top),
+                               draw.snap(middle - (frame.left + frame.right) / 2))
+        instance = canvas.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        instance.flatten(1)
+        canvas.layout.delete_cell(cell.cell_index())
+
+        def moved(x, y):
+            point = trans * pya.DPoint(x, y)
+            return draw.snap(point.x), draw.snap(point.y)
+
+        for net, x in self.exits.items():
+            x_exit, y = moved(x, self.exit)
+            lane = lanes[net]
+            canvas.wire("Metal2", [(lane.x, y), (x_exit, y)], PAD_TRACK)
+            canvas.via(lane.x, y, "Metal2", "Metal3")
+            lane.reach(y)
+        self.labels = {net: moved(*point) for net, point in self.labels.items()}
+        self.vc_point = moved(*self.vc_frame)
+        self.vdd_point = moved(*self.vdd_frame)
+        box = frame.transformed(trans)
+        self.right = box.right
+        self.strap_ys = [moved(x, 0)[1] for x in self.strap_frame]
+
+
 def draw_block():
     ports, devices = draw.read_subckt(draw.NETLIST / f"{NAME}.spice", NAME)
     canvas = draw.Canvas(NAME)
@@ -756,26 +882,9 @@ def draw_block():
     lanes[top_net] = Lane(top_net, x_cap)
     x_ring = draw.snap(x_cap + LANE_EDGE)
 
-    # Lay out the trim columns right of the mirrors
-    ntrim = TrimRow(canvas, nmos_trim, vss, top_net, 1)
-    ptrim = TrimRow(canvas, pmos_trim, vdd, top_net, -1)
-    x_vc = draw.snap(x_ring + RING + TRIM_GAP / 2)
-    x_trim = draw.snap(x_ring + 2 * RING + TRIM_GAP)
-    starts, connectors = [], {}
-    x = draw.snap(x_trim + MARGIN)
-    for index in range(len(nmos_trim)):
-        starts.append(x)
-        nets = unique(ntrim.nets(index) + ptrim.nets(index))
-        for order, net in enumerate(nets):
-            connectors[index, net] = draw.snap(x + CONNECTOR_FIRST + order * CONNECTOR_PITCH)
-        width = max(ntrim.widths[index], ptrim.widths[index],
-                    CONNECTOR_FIRST + (len(nets) - 1) * CONNECTOR_PITCH + CONNECTOR_FIRST)
-        x = draw.snap(x + width + BIT_GAP)
-    x_trim_ring = draw.snap(x - BIT_GAP + MARGIN)
-
     # Draw the NMOS region
     draw.progress(f"{NAME}: NMOS mirror and switches")
-    n_top = draw.snap(max(narray.height, ncolumn.height, ntrim.height))
+    n_top = draw.snap(max(narray.height, ncolumn.height))
     points = {}
     narray.draw(canvas, draw.snap(x_array + (span - narray.width) / 2), 0, n_top, lanes, points)
     ncolumn.draw(canvas, x_switch, 0, x_ring, lanes)
@@ -784,67 +893,56 @@ def draw_block():
     # Draw the PMOS region
     draw.progress(f"{NAME}: PMOS mirror and switches")
     p_bottom = draw.snap(n_top + 2 * RING + RING_GAP)
-    p_top = draw.snap(p_bottom + max(parray.height, pcolumn.height, ptrim.height))
+    p_top = draw.snap(p_bottom + max(parray.height, pcolumn.height))
     points = {}
     parray.draw(canvas, draw.snap(x_array + (span - parray.width) / 2), p_bottom, p_top, lanes, points)
     pcolumn.draw(canvas, x_switch, p_bottom, x_ring, lanes)
     canvas.tap_ring("n", 0, p_bottom, x_ring, p_top, RING)
 
-    # Draw the trim switches in rings of their own, strapped to the mirrors' rings
-    draw.progress(f"{NAME}: trim switches of {len(nmos_trim)} bits")
-    trim_points = {}
-    vc_ys = []
-    for row, bottom, top, kind in ((ntrim, 0, n_top, "p"), (ptrim, p_bottom, p_top, "n")):
-        y, xs = row.draw(canvas, starts, bottom, top, connectors, trim_points)
-        canvas.wire("Metal2", [(x_vc, y), (max(xs + [x_vc]), y)], PAD_TRACK)
-        canvas.via(x_vc, y, "Metal2", "Metal3")
-        vc_ys.append(y)
-        canvas.tap_ring(kind, x_trim, bottom, x_trim_ring, top, RING)
-        middle = draw.snap((bottom + top) / 2)
-        canvas.box("Metal1", x_ring + RING - 0.1, middle - 0.5, x_trim - RING + 0.1, middle + 0.5)
-
-    # Place the capacitor above, with room for the bit lanes to reach the trim columns
+    # Place the capacitor above the mirrors
     y_stack = draw.snap(p_top + RING + WELL_PAST_TAP + STACK_CLEARANCE)
-    y_jog = draw.snap(p_top + RING + WELL_PAST_TAP + JOG_CLEARANCE)
-    jogs = {net: draw.snap(y_jog + index * JOG_PITCH) for index, net in enumerate(capacitor.lane_nets)}
-    y_cap = draw.snap(max(y_stack + TOP_WIDTH / 2 + 1.0 + MIM_ENCLOSURE,
-                          y_jog + len(jogs) * JOG_PITCH + JOG_CLEARANCE + MIM_ENCLOSURE))
-    fixed_cell = canvas.device_cell(capacitor.fixed[0][0])
-    xc = draw.snap(x_cap - CF_GAP / 2 - canvas.extent(fixed_cell, "TopMetal1").left - TOP_WIDTH)
+    y_cap = draw.snap(y_stack + TOP_WIDTH / 2 + 1.0 + MIM_ENCLOSURE)
+
+    # Move it as far left as the vc lane still meets the lower right Cf plate
+    fixed_top = canvas.extent(canvas.device_cell(capacitor.fixed[0][0]), "TopMetal1")
+    xc = draw.snap(min(x_cap - CF_GAP / 2 - fixed_top.left - TOP_WIDTH,
+                       max(capacitor.reach(canvas) - RING, x_cap - CF_GAP / 2 - fixed_top.right + TOP_WIDTH)))
     draw.progress(f"{NAME}: capacitor from {len(caps)} MIM plates")
     for line in capacitor.text():
         draw.progress(f"{NAME}: capacitor {line}")
     capacitor.draw(canvas, xc, y_cap)
 
-    # Take the top plate down to the vc lane, and join the trim ties there
+    # Take the top plate down to the vc lane
     plate = next(plate["TopMetal1"] for plate in capacitor.plates[0]
                  if plate["TopMetal1"].left + TOP_WIDTH / 2 <= x_cap <= plate["TopMetal1"].right - TOP_WIDTH / 2)
     canvas.via(x_cap, y_stack, "Metal2", "TopMetal1")
     canvas.wire("TopMetal1", [(x_cap, y_stack), (x_cap, plate.bottom + TOP_WIDTH)], TOP_WIDTH)
     lanes[top_net].reach(y_stack)
-    canvas.wire("Metal3", [(x_vc, min(vc_ys)), (x_vc, y_stack)])
-    canvas.wire("Metal3", [(x_cap, y_stack), (x_vc, y_stack)])
     for lane in lanes.values():
         lane.draw(canvas)
 
-    # Join each bit's tracks on Metal3, the bit lanes through Metal4 jogs
-    labels = {}
-    for (index, net), ys in trim_points.items():
-        x = connectors[index, net]
-        if net in capacitor.lanes and capacitor.lanes[net].ys:
-            lane = capacitor.lanes[net]
-            y = jogs[net]
-            canvas.via(x, y, "Metal3", "Metal4")
-            canvas.via(lane.x, y, "Metal3", "Metal4")
-            canvas.wire("Metal4", [(x, y), (lane.x, y)])
-            lane.reach(y)
-            ys = ys + [y]
-        if len(ys) == 1:
-            ys = ys + [ys[0] + 1.0]
-        canvas.wire("Metal3", [(x, min(ys)), (x, max(ys))])
-        labels.setdefault(net, (x, draw.snap((min(ys) + max(ys)) / 2)))
+    # Draw the trim switches beside the array, turned so that each bit faces its rows
+    draw.progress(f"{NAME}: trim switches of {len(nmos_trim)} bits")
+    trim = Trim(canvas, nmos_trim, pmos_trim, vss, vdd, top_net, capacitor.lanes)
+    lane_right = max(lane.x for lane in capacitor.lanes.values())
+    trim.place(canvas, draw.snap(lane_right + TRIM_CLEARANCE), capacitor.middle, capacitor.lanes)
     for lane in capacitor.lanes.values():
         canvas.wire("Metal3", [(lane.x, min(lane.ys)), (lane.x, max(lane.ys))])
+
+    # Bridge the ties' vc line to the nearest top-plate strip on TopMetal2, over the ring
+    x, y = trim.vc_point
+    x_strip, y_strip = min(capacitor.strip_ends, key=lambda end: abs(end[1] - y))
+    canvas.via(x, y, "Metal3", "TopMetal1")
+    top_via(canvas, x, y)
+    top_via(canvas, x_strip, y_strip)
+    canvas.wire("TopMetal2", [(x_strip, y_strip), (x, y_strip), (x, y)], SPINE)
+
+    # Feed the trim PMOS well from the mirror's well ring on Metal2
+    x, y = trim.vdd_point
+    y_feed = draw.snap((p_bottom + p_top) / 2)
+    canvas.via(x_ring + RING / 2, y_feed, "Metal1", "Metal2", rows=2)
+    canvas.via(x, y, "Metal1", "Metal2", rows=2)
+    canvas.wire("Metal2", [(x_ring + RING / 2, y_feed), (x, y_feed), (x, y)], VDD_FEED)
 
     # Ring the block with substrate ties
     drawn = canvas.top.dbbox()
@@ -852,9 +950,11 @@ def draw_block():
     canvas.tap_ring("p", *box_values(inner), RING)
 
     # Strap the NMOS rings to the block ring
-    for x in (x_ring * 0.25, x_ring * 0.5, x_ring * 0.75, (x_trim + x_trim_ring) / 2):
+    for x in (x_ring * 0.25, x_ring * 0.5, x_ring * 0.75):
         x = draw.snap(x)
         canvas.box("Metal1", x - 1.0, inner.bottom, x + 1.0, -RING)
+    for y in trim.strap_ys:
+        canvas.box("Metal1", trim.right - RING / 2, y - 1.0, inner.right, y + 1.0)
 
     # Tie the capacitor's ring to the block ring
     for x, y in capacitor.stacks:
@@ -869,8 +969,8 @@ def draw_block():
         elif net in lanes and lanes[net].ys:
             lane = lanes[net]
             canvas.label(net, "Metal2", lane.x, draw.snap((min(lane.ys) + max(lane.ys)) / 2))
-        elif net in labels:
-            canvas.label(net, "Metal3", *labels[net])
+        elif net in trim.labels:
+            canvas.label(net, "Metal3", *trim.labels[net])
         else:
             raise ValueError(f"{NAME}: port {net} has no wire to label")
 

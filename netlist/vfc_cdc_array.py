@@ -5,7 +5,7 @@ from pathlib import Path
 
 # Unit and fixed-part sizes, in um
 UNIT = 5.4
-FIXED = 34.4
+FIXED = 33.7
 FIXED_PLATES = 4
 BITS = 7
 
@@ -19,7 +19,7 @@ def lines():
         "",
         f".subckt vfc_cdc_array vc vss {' '.join(f'b{bit}' for bit in range(BITS))}",
         "",
-        f"* fixed part Cf, {FIXED_PLATES} plates of about 1.78 pF",
+        f"* fixed part Cf, {FIXED_PLATES} plates of about 1.71 pF",
         "* the bottom plate sits on vss so that its substrate capacitance is shorted",
     ]
     for plate in range(FIXED_PLATES):

@@ -3,12 +3,12 @@
 
 .subckt vfc_cdc_array vc vss b0 b1 b2 b3 b4 b5 b6
 
-* fixed part Cf, 4 plates of about 1.78 pF
+* fixed part Cf, 4 plates of about 1.71 pF
 * the bottom plate sits on vss so that its substrate capacitance is shorted
-XCF0 vc vss cap_cmim w=34.4u l=34.4u
-XCF1 vc vss cap_cmim w=34.4u l=34.4u
-XCF2 vc vss cap_cmim w=34.4u l=34.4u
-XCF3 vc vss cap_cmim w=34.4u l=34.4u
+XCF0 vc vss cap_cmim w=33.7u l=33.7u
+XCF1 vc vss cap_cmim w=33.7u l=33.7u
+XCF2 vc vss cap_cmim w=33.7u l=33.7u
+XCF3 vc vss cap_cmim w=33.7u l=33.7u
 
 * bit 0, 1 unit
 XCU0_00 vc b0 cap_cmim w=5.4u l=5.4u
