@@ -429,7 +429,8 @@ class Capacitor:
             width = len(rows[0]) - 2
             nets = [unit.nodes[1] for unit in units]
             inner = [nets[index:index + width] for index in range(0, len(nets), width)]
-            inner[-1] += [None] * (width - len(inner[-1]))
+            # Pad on the left, away from the TopMetal2 bridge to the trim ties on the right
+            inner[-1] = [None] * (width - len(inner[-1])) + inner[-1]
             ring = [None] * (width + 2)
             self.grid = [ring] + [[None] + row + [None] for row in reversed(inner)] + [ring]
             half = len(fixed) // 2

@@ -10,6 +10,12 @@ from napvfc.linearity import linearity_error
 # Window of the bench thresholds, VH - VL, in V
 DELTA_V = 1.0
 
+# Steps of the bisection for Ceff at another code, to well under 1 aF
+BISECTIONS = 80
+
+# Reference current of the intercepts' log term, in A
+LOG_REFERENCE = 1e-6
+
 # Trim codes, the untrimmed code and the trim target
 CODES = 128
 REFERENCE_CODE = 64
@@ -37,9 +43,10 @@ def capacitance(fixed, unit, code):
     return fixed + code * unit
 
 
-def intercept(constant, term, current):
-    """a = a0 + a1 / sqrt(I)."""
-    return constant + term / np.sqrt(current)
+def intercept(constant, term, current, log_term=0.0):
+    """a = a0 + a1 / sqrt(I) + a2 ln(I / 1 uA)."""
+    current = np.asarray(current, dtype=float)
+    return constant + term / np.sqrt(current) + log_term * np.log(current / LOG_REFERENCE)
 
 
 def period(ceff, delta_v, ic, id_, a_up, a_down):
@@ -113,12 +120,13 @@ class Mirror:
 
 @dataclass
 class Intercept:
-    """a0 + a1 / sqrt(I), with I the input current at the reference code."""
+    """a0 + a1 / sqrt(I) + a2 ln(I / 1 uA), with I the input current at the reference code."""
     constant: float
     term: float
+    log_term: float = 0.0
 
     def __call__(self, current):
-        return intercept(self.constant, self.term, current)
+        return intercept(self.constant, self.term, current, self.log_term)
 
 
 @dataclass
@@ -149,12 +157,18 @@ class Trim:
     """Ceff against the trim code: Cf + Cpar as fixed, Cu as unit.
 
     deviation is the largest distance of a fitted code from the line, in F.
+    Where the codes run are given as points, Ceff is taken piecewise linear
+    through them, so that the reference code keeps its own Ceff.
     """
     fixed: float
     unit: float
     deviation: float = 0.0
+    points: tuple = ()
 
     def ceff(self, code):
+        if len(self.points) >= 2:
+            codes, values = zip(*sorted(self.points))
+            return np.interp(code, codes, values)
         return capacitance(self.fixed, self.unit, code)
 
 
@@ -244,7 +258,7 @@ def fit_reversal(current, ic, t_up, id_, t_down, delta_v=DELTA_V):
     """Ceff and both intercepts from half periods at forced input currents.
 
     Fits t_up = Ceff dV / Ic + a_up(I) and t_down = Ceff dV / Id + a_down(I)
-    together, with one Ceff for both ramps and a = a0 + a1 / sqrt(I).
+    together, with one Ceff for both ramps and a = a0 + a1 / sqrt(I) + a2 ln(I / 1 uA).
     """
     current, ic, t_up, id_, t_down = check_points(
         "half periods", current, ic, t_up, id_, t_down, least=4)
@@ -253,28 +267,28 @@ def fit_reversal(current, ic, t_up, id_, t_down, delta_v=DELTA_V):
     if np.unique(current).size < 4:
         raise MeasurementError("half periods: at least four input currents needed")
 
-    # Solve for Ceff dV, a0 and a1 of each ramp
-    zeros = np.zeros_like(current)
-    ones = np.ones_like(current)
-    term = 1 / np.sqrt(current)
-    rows = np.vstack((np.column_stack((1 / ic, ones, term, zeros, zeros)),
-                      np.column_stack((1 / id_, zeros, zeros, ones, term))))
+    # Solve for Ceff dV and a0, a1, a2 of each ramp
+    zeros = np.zeros((current.size, 3))
+    terms = np.column_stack((np.ones_like(current), 1 / np.sqrt(current),
+                             np.log(current / LOG_REFERENCE)))
+    rows = np.vstack((np.column_stack((1 / ic, terms, zeros)),
+                      np.column_stack((1 / id_, zeros, terms))))
     times = np.concatenate((t_up, t_down))
     solution, *_ = np.linalg.lstsq(rows, times, rcond=None)
-    charge, up_constant, up_term, down_constant, down_term = solution
+    charge = solution[0]
     if charge <= 0:
         raise MeasurementError(f"half periods: fitted Ceff dV {charge:.4g} C not positive")
     residual = float(np.max(np.abs(rows @ solution - times)))
-    return Reversal(float(charge / delta_v), Intercept(float(up_constant), float(up_term)),
-                    Intercept(float(down_constant), float(down_term)), residual)
+    up, down = (Intercept(*(float(value) for value in solution[start:start + 3])) for start in (1, 4))
+    return Reversal(float(charge / delta_v), up, down, residual)
 
 
 def code_ceff(reversal, current, ic, t_up, id_, t_down, delta_v=DELTA_V):
     """Ceff at another code from one period at one forced current.
 
     With the intercepts taken at the same ramp slope, the period is
-    A C + B sqrt(C) + a0 with A = dV (1/Ic + 1/Id), B = a1 sqrt(Cref / I) and
-    a0, a1 the sums over both ramps, which is solved for sqrt(C).
+    C dV (1/Ic + 1/Id) + a_up(I Cref / C) + a_down(I Cref / C), which is
+    solved for C by bisection between a twentieth and twenty times Cref.
     """
     values = np.array([current, ic, t_up, id_, t_down], dtype=float)
     if values.shape != (5,):
@@ -282,17 +296,24 @@ def code_ceff(reversal, current, ic, t_up, id_, t_down, delta_v=DELTA_V):
     if not np.all(np.isfinite(values)) or np.any(values <= 0):
         raise MeasurementError("trim half periods: a current or time is not finite and positive")
     current, ic, t_up, id_, t_down = values
-    up, down = reversal.up, reversal.down
     linear = delta_v * (1 / ic + 1 / id_)
-    root = (up.term + down.term) / np.sqrt(current * reversal.ceff)
-    constant = up.constant + down.constant - (t_up + t_down)
-    discriminant = root ** 2 - 4 * linear * constant
-    if discriminant < 0:
+
+    def excess(ceff):
+        return (ceff * linear + reversal.a_up(current, ceff) + reversal.a_down(current, ceff)
+                - (t_up + t_down))
+
+    low, high = reversal.ceff / 20, reversal.ceff * 20
+    if excess(low) > 0:
         raise MeasurementError("trim half periods: period shorter than the intercepts allow")
-    ceff = ((-root + np.sqrt(discriminant)) / (2 * linear)) ** 2
-    if ceff <= 0:
-        raise MeasurementError("trim half periods: Ceff not positive")
-    return float(ceff)
+    if excess(high) < 0:
+        raise MeasurementError("trim half periods: period longer than twenty times the reference Ceff")
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        if excess(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return float((low + high) / 2)
 
 
 def fit_trim(codes, ceff):
@@ -305,8 +326,11 @@ def fit_trim(codes, ceff):
     unit, fixed = np.polyfit(codes, ceff, 1)
     if unit <= 0:
         raise MeasurementError(f"trim: unit capacitance {unit:.4g} F not positive")
+    if np.any(np.diff(ceff[np.argsort(codes)]) <= 0):
+        raise MeasurementError("trim: Ceff does not rise with the code")
     deviation = float(np.max(np.abs(ceff - capacitance(fixed, unit, codes))))
-    return Trim(float(fixed), float(unit), deviation)
+    points = tuple((int(code), float(value)) for code, value in zip(codes, ceff))
+    return Trim(float(fixed), float(unit), deviation, points)
 
 
 def agreement(model, transistors):

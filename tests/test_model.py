@@ -181,9 +181,9 @@ def test_fit_mirror_keeps_charge_and_discharge_apart():
 
 
 def half_periods(ceff, a_up, a_down, currents, kc=1.0, kd=1.0):
-    """Half periods with intercepts given as (a0, a1) of a0 + a1 / sqrt(I)."""
-    t_up = ceff * model.DELTA_V / (kc * currents) + model.intercept(*a_up, currents)
-    t_down = ceff * model.DELTA_V / (kd * currents) + model.intercept(*a_down, currents)
+    """Half periods with intercepts given as (a0, a1) or (a0, a1, a2) of a0 + a1 / sqrt(I) + a2 ln(I / 1 uA)."""
+    t_up = ceff * model.DELTA_V / (kc * currents) + model.intercept(*a_up[:2], currents, *a_up[2:])
+    t_down = ceff * model.DELTA_V / (kd * currents) + model.intercept(*a_down[:2], currents, *a_down[2:])
     return t_up, t_down
 
 
@@ -230,7 +230,8 @@ def test_fit_reversal_residual_of_one_bad_point():
         moved = t_down.copy()
         moved[index] += 8 * NS
         reversal = fit(FORCED, t_up, moved)
-        assert 1 * NS < reversal.residual < 8 * NS
+        # The three-term intercepts take up part of the step, the rest shows
+        assert 0.5 * NS < reversal.residual < 8 * NS
 
 
 def test_delay_counted_once():
@@ -414,7 +415,7 @@ def test_reversal_fit_holds_on_the_block_runs():
     # Kd taken as a quadratic in I itself misses the slow ramps by several ns
     kd = np.polyval(np.polyfit(current, id_ / current, 2), current)
     bent = model.fit_reversal(current, ic, t_up, kd * current, t_down)
-    assert bent.residual > 2 * NS
+    assert bent.residual > model_bench.RESIDUAL_LIMIT_NS * NS
 
 
 def test_trim_from_the_block_runs():
@@ -609,3 +610,36 @@ def test_bench_refuses_to_run_outside_signoff():
     assert result.returncode == 1
     assert result.stdout == ""
     assert "error: model: SIGNOFF_DIR is not set" in result.stderr
+
+
+def test_fit_reversal_recovers_a_log_term():
+    t_up, t_down = half_periods(10.1 * PF, (12 * NS, 5e-12, 0.8 * NS), (18 * NS, 2e-12, -0.5 * NS),
+                                FORCED)
+    reversal = fit(FORCED, t_up, t_down)
+    assert reversal.ceff == pytest.approx(10.1 * PF, rel=1e-9)
+    assert reversal.up.log_term == pytest.approx(0.8 * NS, rel=1e-6)
+    assert reversal.down.log_term == pytest.approx(-0.5 * NS, rel=1e-6)
+    assert reversal.residual < 1e-3 * NS
+
+
+def test_code_ceff_with_log_terms():
+    reversal = model.Reversal(10.1 * PF, model.Intercept(12 * NS, 8e-12, 0.7 * NS),
+                              model.Intercept(18 * NS, 6e-12, -0.4 * NS))
+    current, target = 8 * UA, 7.3 * PF
+    ic, id_ = 0.99 * current, 1.01 * current
+    t_up = target / ic + reversal.a_up(current, target)
+    t_down = target / id_ + reversal.a_down(current, target)
+    assert model.code_ceff(reversal, current, ic, t_up, id_, t_down) == pytest.approx(target, rel=1e-9)
+
+
+def test_trim_keeps_the_codes_run():
+    trim = model.fit_trim([0, 64, 127], [7.3 * PF, 10.2 * PF, 12.9 * PF])
+    assert float(trim.ceff(64)) == pytest.approx(10.2 * PF, rel=1e-12)
+    assert float(trim.ceff(32)) == pytest.approx(8.75 * PF, rel=1e-12)
+    assert float(trim.ceff(127)) == pytest.approx(12.9 * PF, rel=1e-12)
+    assert trim.deviation > 0
+
+
+def test_fit_trim_refuses_a_falling_code():
+    with pytest.raises(MeasurementError, match="does not rise"):
+        model.fit_trim([0, 64, 127], [7.3 * PF, 12.95 * PF, 12.9 * PF])
