@@ -14,6 +14,7 @@ Vin vin 0 0.8
 Vrst rst_n 0 pulse(0 {vdd} 2u 10n 10n 1 2)
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(fout) v(fout_core) v(rst_n) i(vdd)

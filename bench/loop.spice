@@ -12,6 +12,7 @@
 Vin vsource 0 dc {vin} ac 1
 
 .control
+set num_threads=1
 save v(vin) v(xdut.sense) v(xdut.gate)
 ac dec 40 1 1g
 

@@ -46,6 +46,7 @@ Vc vcsource 0 1.5
 Rc vcsource vc 1k
 
 .control
+set num_threads=1
 save v(out) v(gate)
 ac dec 40 1 1g
 

@@ -12,6 +12,7 @@
 Vin vsource 0 {vin}
 
 .control
+set num_threads=1
 save v(vsource) v(xdut.sense)
 op
 let vos_mv = (v(xdut.sense) - v(vsource)) * 1000

@@ -15,6 +15,7 @@ Vin vin 0 0.1
 Vrst rst_n 0 pwl(0 0 5u 0 5.01u {vdd})
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(fout) v(rst_n)

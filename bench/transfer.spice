@@ -17,6 +17,7 @@ Vrst rst_n 0 pulse(0 {vdd} 2u 10n 10n 1 2)
 * each run lasts 4.5 nominal periods after release, enough for falling edge 4
 * with 30% of margin for a slow corner
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(fout) v(rst_n) v(vin)

@@ -16,6 +16,7 @@ Vrst rst_n 0 pulse(0 {vdd} 2u 10n 10n 1 2)
 * step the input from 0.1 to 0.8 V in 50 mV steps
 * each run lasts as long as in the transfer bench at the same input
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(fout) v(rst_n) v(vin)
