@@ -1,5 +1,6 @@
 """Converter model tests"""
 
+import json
 import os
 import subprocess
 import sys
@@ -643,3 +644,25 @@ def test_trim_keeps_the_codes_run():
 def test_fit_trim_refuses_a_falling_code():
     with pytest.raises(MeasurementError, match="does not rise"):
         model.fit_trim([0, 64, 127], [7.3 * PF, 12.95 * PF, 12.9 * PF])
+
+
+def converter_from(parameters):
+    """The converter rebuilt from a model_parameters.json of the model bench."""
+    vtoi = model.VtoI(parameters["gain"], parameters["offset_v"], np.array(parameters["r0_coefficients"]))
+    mirror = model.Mirror(np.array(parameters["kc_coefficients"]), np.array(parameters["kd_coefficients"]))
+    reversal = model.Reversal(parameters["ceff_f"], model.Intercept(*parameters["a_up_s"]),
+                              model.Intercept(*parameters["a_down_s"]))
+    points = tuple((int(code), value) for code, value in parameters["ceff_by_code_f"].items())
+    trim = model.Trim(parameters["fixed_f"], parameters["unit_f"], points=points)
+    return model.Converter(vtoi, mirror, reversal, trim)
+
+
+def test_model_trim_code_against_the_trim_search_at_tt():
+    parameters = json.loads((Path(__file__).parent / "cases" / "model" / "parameters_tt.json").read_text())
+    converter = converter_from(parameters)
+
+    # Check the rebuild against the bench's own full-scale figure (387.7031 kHz)
+    assert float(converter.frequency(0.8)) == pytest.approx(387.7031e3, rel=1e-5)
+    code = model.trim_code(converter)
+    print(f"model code {code}, trim search code {parameters['trim_bench_code']}")
+    assert abs(code - parameters["trim_bench_code"]) <= 1
