@@ -198,8 +198,9 @@ that measured it.
      - Action
      - Covered by
    * - Extracted wiring capacitance is five to eight times the estimates that the
-       schematic carried: 83 fF on the amplifier's second-stage input, 58 fF on its
-       output, 53 fF on the tail, 40 fF on sense and 37 fF on the follower gate,
+       schematic carried: 83 fF on the diode node of the amplifier's mirror load (db),
+       58 fF on the first-stage output that drives the second stage (da), 53 fF on the
+       tail, 40 fF on sense and 37 fF on the follower gate,
        against 10 to 20 fF estimated (extracted netlist of
        ``signoff run signoff/vfc_vtoi.toml``)
      - medium

@@ -31,6 +31,20 @@ VIA_SPACE = {"Via1": 0.22, "Via2": 0.22, "Via3": 0.22, "Via4": 0.22, "TopVia1": 
 MIN_PAD = {"Metal1": 0.3, "Metal2": 0.4, "Metal3": 0.4, "Metal4": 0.4, "Metal5": 0.4,
            "TopMetal1": 1.64}
 CONTACT, CONTACT_SPACE = 0.16, 0.18
+
+# Gate pad below the channel of a transistor row, from the bottom of the active area
+POLY_DROP = 0.62
+POLY_OVER_CONTACT = 0.07
+CONTACT_TOP = 0.39
+PAD_TOP = 0.32
+OXIDE_OVER_POLY = 0.34
+IMPLANT_OVER_POLY = 0.3
+
+# Metal2 tracks above and below a row
+FIRST_BELOW = 1.1
+FIRST_ABOVE = 0.9
+TRACK_EDGE = 0.2
+
 WIRE = {"Metal1": 0.3, "Metal2": 0.3, "Metal3": 0.3, "Metal4": 0.3, "Metal5": 0.3,
         "TopMetal1": 1.64}
 
@@ -247,6 +261,20 @@ class Canvas:
             region = pya.Region(self.top.shapes(index)).merged()
             self.top.shapes(index).clear()
             self.top.shapes(index).insert(region)
+
+
+def gate_to_track(canvas, gate, activ_bottom, track):
+    """Bring one poly gate of a row down to its Metal2 track; return its centre."""
+    centre = snap(gate.center().x)
+    pad = CONTACT / 2 + POLY_OVER_CONTACT
+    canvas.box("GatPoly", min(gate.left, centre - pad), activ_bottom - POLY_DROP,
+               max(gate.right, centre + pad), gate.bottom + 0.01)
+    canvas.box("Cont", centre - CONTACT / 2, activ_bottom - CONTACT_TOP - CONTACT,
+               centre + CONTACT / 2, activ_bottom - CONTACT_TOP)
+    canvas.box("Metal1", centre - 0.15, activ_bottom - POLY_DROP, centre + 0.15, activ_bottom - PAD_TOP)
+    canvas.box("Metal1", centre - 0.08, track, centre + 0.08, activ_bottom - POLY_DROP)
+    canvas.via(centre, track, "Metal1", "Metal2")
+    return centre
 
 
 def snap(value, grid=0.005):

@@ -1,6 +1,8 @@
 # vfc_trim layout
 
 import draw
+from draw import (FIRST_ABOVE, FIRST_BELOW, IMPLANT_OVER_POLY, OXIDE_OVER_POLY,
+                  POLY_DROP, TRACK_EDGE)
 
 NAME = "vfc_trim"
 
@@ -13,19 +15,6 @@ REGION_GAP = 2.0
 LINE_PITCH = 0.8
 LINE_EDGE = 0.4
 PIN_REACH = 1.0
-
-# Gate pad below the channel, relative to the bottom of the active area
-POLY_DROP = 0.62
-POLY_OVER_CONTACT = 0.07
-CONTACT_TOP = 0.39
-PAD_TOP = 0.32
-OXIDE_OVER_POLY = 0.34
-IMPLANT_OVER_POLY = 0.3
-
-# Metal2 tracks above and below a row
-FIRST_BELOW = 1.1
-FIRST_ABOVE = 0.9
-TRACK_EDGE = 0.2
 
 # Tracks as wide as the via pads, to leave no notch between two close pads
 TRACK_WIDTH = 0.4
@@ -101,16 +90,7 @@ class Region:
 
                 # Bring each gate out below the channel to its track
                 for gate in canvas.shapes_of(part.cell, "GatPoly", trans):
-                    centre = draw.snap(gate.center().x)
-                    pad = draw.CONTACT / 2 + POLY_OVER_CONTACT
-                    canvas.box("GatPoly", min(gate.left, centre - pad), activ.bottom - POLY_DROP,
-                               max(gate.right, centre + pad), gate.bottom + 0.01)
-                    canvas.box("Cont", centre - draw.CONTACT / 2, activ.bottom - CONTACT_TOP - draw.CONTACT,
-                               centre + draw.CONTACT / 2, activ.bottom - CONTACT_TOP)
-                    canvas.box("Metal1", centre - 0.15, activ.bottom - POLY_DROP, centre + 0.15,
-                               activ.bottom - PAD_TOP)
-                    canvas.box("Metal1", centre - 0.08, below[part.gate], centre + 0.08, activ.bottom - POLY_DROP)
-                    canvas.via(centre, below[part.gate], "Metal1", "Metal2")
+                    centre = draw.gate_to_track(canvas, gate, activ.bottom, below[part.gate])
                     points.setdefault((bit, part.gate), []).append((below[part.gate], centre))
 
         # Cover the row with thick oxide, and a PMOS row with p+ implant

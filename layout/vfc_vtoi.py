@@ -3,6 +3,8 @@
 from collections import Counter
 
 import draw
+from draw import (FIRST_ABOVE, FIRST_BELOW, IMPLANT_OVER_POLY, OXIDE_OVER_POLY,
+                  POLY_DROP, TRACK_EDGE)
 
 RING = 1.0
 MARGIN = 1.2
@@ -10,19 +12,6 @@ GAP = 0.6
 PITCH = 0.8
 CHANNEL_PITCH = 0.8
 SEGMENT_SPACE = 1.0
-
-# Gate pad below the channel, relative to the bottom of the active area
-POLY_DROP = 0.62
-POLY_OVER_CONTACT = 0.07
-CONTACT_TOP = 0.39
-PAD_TOP = 0.32
-OXIDE_OVER_POLY = 0.34
-IMPLANT_OVER_POLY = 0.3
-
-# Metal2 tracks above and below a row
-FIRST_BELOW = 1.1
-FIRST_ABOVE = 0.9
-TRACK_EDGE = 0.2
 
 
 def size(value):
@@ -137,15 +126,7 @@ class Row:
 
             # gates down to their track
             for gate in canvas.shapes_of(part.cell, "GatPoly", trans):
-                centre = draw.snap(gate.center().x)
-                pad = draw.CONTACT / 2 + POLY_OVER_CONTACT
-                canvas.box("GatPoly", min(gate.left, centre - pad), activ.bottom - POLY_DROP,
-                           max(gate.right, centre + pad), gate.bottom + 0.01)
-                canvas.box("Cont", centre - draw.CONTACT / 2, activ.bottom - CONTACT_TOP - draw.CONTACT,
-                           centre + draw.CONTACT / 2, activ.bottom - CONTACT_TOP)
-                canvas.box("Metal1", centre - 0.15, activ.bottom - POLY_DROP, centre + 0.15, activ.bottom - PAD_TOP)
-                canvas.box("Metal1", centre - 0.08, below[part.gate], centre + 0.08, activ.bottom - POLY_DROP)
-                canvas.via(centre, below[part.gate], "Metal1", "Metal2")
+                centre = draw.gate_to_track(canvas, gate, activ.bottom, below[part.gate])
                 reach(part.gate, below[part.gate], centre)
 
         tracks = {}
