@@ -12,6 +12,10 @@
 .include ../netlist/vfc_buf.spice
 
 .param iset=8u
+
+* run length over the nominal, which the model bench raises for slow ramps
+.param run_spare=1.3
+.csparam spare = {run_spare}
 .param level=0
 .csparam forced = {iset}
 
@@ -70,7 +74,7 @@ foreach level 0 1
   alterparam level = $level
   reset
   let code = 127 * $level
-  let stop = 0.3e-6 + 1.3 * 2.5 * 2 * 1.1 * (7.4e-12 + code * 44e-15) / 8e-6
+  let stop = 0.3e-6 + spare * 2.5 * 2 * 1.1 * (7.4e-12 + code * 44e-15) / 8e-6
   tran 2n $&stop 0 5n
   set file = trim_{$&index}.txt
   wrdata $file v(up) v(rst_n)

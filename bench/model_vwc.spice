@@ -13,6 +13,10 @@
 
 .param iset=1u
 
+* run length over the nominal, which the model bench raises for slow ramps
+.param run_spare=1.3
+.csparam spare = {run_spare}
+
 * supplies
 Vdd vdd 0 {vdd}
 Vcore vdd_core 0 {vdd_core}
@@ -58,7 +62,7 @@ foreach current 0.8 1.6 3.2 6.4 12
   * margin on 11 pF
   alterparam iset = {$current}u
   reset
-  let stop = 0.3e-6 + 1.3 * 2.5 * 2 * 11e-12 / ($current * 1e-6)
+  let stop = 0.3e-6 + spare * 2.5 * 2 * 11e-12 / ($current * 1e-6)
   tran 2n $&stop 0 5n
   set file = vwc_{$&index}.txt
   wrdata $file v(up) v(rst_n)

@@ -3,13 +3,16 @@ napvfc datasheet
 
 napvfc is a voltage-to-frequency converter for the telemetry channels of a
 power-management chip on IHP SG13G2. It turns a sense voltage of 0.1 to 0.8 V, such as
-a divided rail or a current-sense output, into a square wave of about 48 kHz to 386 kHz
-at typical conditions, which the companion counter vfc_counter reads on the 1.2 V core
-supply. The transfer is linear within 0.18% of full scale at every corner with the
-V-to-I converter and the charge cell drawn and extracted.
+a divided rail or a current-sense output, into a square wave of about 49 kHz to 388 kHz
+at typical conditions untrimmed, which the companion counter vfc_counter reads on the
+1.2 V core supply. A seven-bit capacitor trim sets the gain at test to 500 kHz/V
+(400.0 kHz at 0.8 V) within 0.13% at every corner. The transfer is linear within 0.18%
+of full scale at every corner with the V-to-I converter, the charge cell and the trim
+level shifters drawn and extracted.
 
 An amplifier forces the input across a polysilicon resistor R0 of about 101 kOhm, and
-the resistor current is mirrored into a 10 pF MIM capacitor C0. A window comparator
+the resistor current is mirrored into a MIM capacitor C0 of about 10 pF, a fixed part Cf
+and seven binary-weighted groups of units that the trim code switches in. A window comparator
 reverses the capacitor current each time the capacitor voltage reaches VH (2.0 V) or
 VL (1.0 V), so C0 ramps between the two thresholds and fout changes state at each
 reversal. fout is high while C0 charges.
@@ -19,13 +22,14 @@ reversal. fout is high while C0 charges.
     vin ──► vfc_vtoi: vfc_opamp ─► NMOS follower ─► R0 (rppd, 8 segments, dummies)
                                        │ isink = vin / R0
     vfc_cdc:  PMOS mirror (+Ic) ──┐    ▼
-              NMOS mirror (−Id) ──┴─ steering switch + dummies ─► vc ─┬─ C0 (10 pF)
+              NMOS mirror (−Id) ──┴─ steering switch + dummies ─► vc ─┬─ Cf + code · Cu
                                            ▲ up                        │
     vfc_vwc:  vfc_comp_n (vc vs vh) ─ threshold stage ─┐               │
               vfc_comp_p (vc vs vl) ─ threshold stage ─┴─ select (by up) ─► inverter ─► up
               rst_n: up forced high, vc precharged to vl
     vfc_buf:  up ─► fout (vdd), fout_core (vdd_core) ─► vfc_counter
     vfc_bias: ibias ─► bn, bp for every block
+    vfc_trim: trim[6:0] (vdd_core) ─► tp[6:0] (vdd) ─► trim switches of vfc_cdc
 
 Ports
 -----
@@ -69,6 +73,11 @@ Ports
      - digital output, vdd_core
      - same
      - level-shifted copy for the counter
+   * - trim0 to trim6
+     - digital inputs, vdd_core
+     - static
+     - gain trim from the chip's trim register; the code is the pin word XOR 64, so all
+       pins low give the untrimmed code 64
 
 Operating conditions
 --------------------
@@ -119,9 +128,10 @@ Electrical characteristics
 The corners are tt (3.3 V, 27 C), ss_cold (slow process, 3.0 V, -40 C, slow
 passives) and ff_hot (fast process, 3.6 V, 125 C, fast passives). The minimum and
 maximum are taken over the three corners, unless a mismatch run is named. Figures marked
-extracted come from ``signoff run signoff/napvfc.toml``, which simulates vfc_vtoi and
-vfc_cdc as extracted from their layouts and the other blocks from their netlists.
-Figures marked model come from the model bench of the same run.
+extracted come from ``signoff run signoff/napvfc.toml`` on commit b96fc0b, which
+simulates vfc_vtoi, vfc_cdc and vfc_trim as extracted from their layouts and the other
+blocks from their netlists, with the trim pins low (code 64). Figures marked model come
+from ``signoff sim signoff/napvfc.toml model`` on the same extracted netlists.
 
 .. list-table::
    :header-rows: 1
@@ -134,17 +144,24 @@ Figures marked model come from the model bench of the same run.
      - Unit
      - Source
    * - Output frequency
-     - vin = 0.8 V
-     - 322.5 (ss_cold)
-     - 385.1
-     - 463.3 (ff_hot)
+     - vin = 0.8 V, code 64
+     - 325.6 (ss_cold)
+     - 387.7
+     - 464.9 (ff_hot)
      - kHz
      - extracted
    * - Output frequency
-     - vin = 0.1 V
-     - 40.90 (ss_cold)
-     - 48.98
-     - 59.36 (ff_hot)
+     - vin = 0.1 V, code 64
+     - 41.28 (ss_cold)
+     - 49.30
+     - 59.56 (ff_hot)
+     - kHz
+     - extracted
+   * - Output frequency after trim
+     - vin = 0.8 V, code found by bench trim
+     - 399.51 (tt)
+     -
+     - 400.17 (ss_cold)
      - kHz
      - extracted
    * - f(0.8 V) / f(0.1 V)
@@ -158,14 +175,14 @@ Figures marked model come from the model bench of the same run.
      - best-fit line through 8 inputs, 0.1 to 0.8 V
      - 0.126 (ss_cold)
      - 0.146
-     - 0.179 (ff_hot)
+     - 0.178 (ff_hot)
      - % FS
      - extracted
    * - Linearity error
      - best-fit line through 701 inputs in 1 mV steps
-     - 0.198 (ss_cold)
-     - 0.229
-     - 0.292 (ff_hot)
+     - 0.151 (ss_cold)
+     - 0.180
+     - 0.234 (ff_hot)
      - % FS
      - model
    * - V-to-I input offset
@@ -176,10 +193,10 @@ Figures marked model come from the model bench of the same run.
      - mV
      - extracted
    * - Duty cycle
-     - vin = 0.8 V, 30 mismatch samples at tt
-     - 49.75
-     - 50.10 (mean)
-     - 50.49
+     - vin = 0.8 V, 30 mismatch samples at tt, σ 0.17%
+     - 49.76
+     - 50.06 (mean)
+     - 50.46
      - %
      - extracted
    * - V-to-I loop phase margin
@@ -191,23 +208,23 @@ Figures marked model come from the model bench of the same run.
      - extracted
    * - First full period after reset release
      - vin = 0.1 V
-     - 25.3 (ff_hot)
-     - 30.6
-     - 36.7 (ss_cold)
+     - 25.2 (ff_hot)
+     - 30.4
+     - 36.3 (ss_cold)
      - us
      - extracted
    * - Supply current
      - vin = 0.8 V, fout into 5 pF
-     - 206.7 (ss_cold)
-     - 215.6
+     - 206.8 (ss_cold)
+     - 215.7
      - 224.1 (ff_hot)
      - uA
      - extracted
    * - Supply sensitivity of f
      - vin = 0.8 V, supply stepped by up to ±0.3 V within 3.0 to 3.6 V
-     - 0.090 (ff_hot)
-     - 0.104
-     - 0.137 (ss_cold)
+     - 0.111 (ff_hot)
+     - 0.122
+     - 0.147 (ss_cold)
      - %/V
      - extracted
    * - fout_core high level
@@ -220,28 +237,37 @@ Figures marked model come from the model bench of the same run.
    * - Model against transistors
      - worst of 8 inputs
      -
-     - 0.114
-     - 0.146 (ff_hot)
+     - 0.017
+     - 0.059 (ff_hot)
      - %
      - model
-   * - Period jitter, rms
+   * - Period jitter, rms, rising to rising
      - vin = 0.1 V
-     - 2.72 (ff_hot)
-     - 2.89
-     - 3.22 (ss_cold)
+     - 4.31 (ff_hot)
+     - 4.53
+     - 4.98 (ss_cold)
      - ns
      - model, estimate
-   * - Period jitter, rms
+   * - Period jitter, rms, falling to falling
+     - vin = 0.1 V
+     - 5.04 (ff_hot)
+     - 5.40
+     - 6.04 (ss_cold)
+     - ns
+     - model, estimate
+   * - Period jitter, rms, rising / falling
      - vin = 0.8 V
-     - 0.34 (ff_hot)
-     - 0.36
-     - 0.41 (ss_cold)
+     - 0.54 / 0.64 (ff_hot)
+     - 0.57 / 0.68
+     - 0.63 / 0.76 (ss_cold)
      - ns
      - model, estimate
 
 The supply current at ss_cold and ff_hot is printed by the fullscale bench of the same
 run; the specification bounds it at typical only. The fout_core level is the lowest
-mid-pulse level of the high phases, which equals vdd_core at every corner.
+mid-pulse level of the high phases, which equals vdd_core at every corner. vfc_trim draws
+no current once its latches have flipped (6 nA from vdd and 1 nA from vdd_core at ff_hot,
+``signoff run signoff/vfc_trim.toml``).
 
 Transfer function
 -----------------
@@ -254,11 +280,13 @@ lengthened by the time that the loop adds at its reversal:
    T = C_{eff}\,\Delta V \left(\frac{1}{I_c} + \frac{1}{I_d}\right) + a_{up} + a_{down},
    \qquad I_c = K_c\,I, \quad I_d = K_d\,I, \quad I = \frac{G\,(v_{in} - V_{os})}{R_0}
 
-with :math:`\Delta V = V_H - V_L`. The error budget explains each term. The model
-bench (``python3 -m napvfc.model_bench``, run by the sign-off tool as bench model)
-fits the parameters from block simulations at each corner, with the extracted
-vfc_vtoi and vfc_cdc, and compares the model with the whole converter at the eight
-inputs:
+with :math:`\Delta V = V_H - V_L`. Each intercept grows as the ramp slows and is taken
+as :math:`a = a_0 + a_1/\sqrt{I} + a_2 \ln(I / 1\,\mu A)`, fitted over forced currents
+of 0.8 to 12 uA. At another trim code the intercepts are taken at the current that gives
+the same ramp slope. The error budget explains each term. The model bench
+(``python3 -m napvfc.model_bench``, run by the sign-off tool as bench model) fits the
+parameters from block simulations at each corner and compares the model with the whole
+converter at the eight inputs:
 
 .. list-table::
    :header-rows: 1
@@ -284,35 +312,43 @@ inputs:
      - 93.00
      - same
    * - :math:`K_c` / :math:`K_d` at 8 uA
-     - 1.0009 / 1.0048
-     - 1.0002 / 1.0036
-     - 1.0016 / 1.0057
-     - vfc_cdc at 1, 3 and 9 uA, vc held at 1.5 V
-   * - :math:`C_{eff}` (pF)
-     - 10.155
-     - 11.149
-     - 9.162
-     - vfc_cdc driving vfc_vwc, isink forced at 1, 3 and 9 uA
-   * - :math:`a_{up}` / :math:`a_{down}` (ns)
-     - 13.7 / 21.8
-     - 15.0 / 19.1
-     - 13.5 / 25.3
+     - 1.0009 / 1.0056
+     - 1.0002 / 1.0045
+     - 1.0014 / 1.0068
+     - vfc_cdc at 0.8 to 12 uA, vc held at 1.5 V
+   * - :math:`C_{eff}` at code 64 (pF)
+     - 10.063
+     - 11.016
+     - 9.106
+     - vfc_cdc driving vfc_vwc, isink forced at 0.8 to 12 uA
+   * - :math:`a_{up}` / :math:`a_{down}` at the 0.8 V current (ns)
+     - 19.0 / 20.6
+     - 19.8 / 20.5
+     - 19.4 / 21.8
      - same
+   * - Largest residual of the half-period fit (ns)
+     - 0.46
+     - 0.25
+     - 0.19
+     - same
+   * - :math:`C_{eff}` line: fixed part (pF) / unit (fF)
+     - 7.245 / 43.71
+     - 7.919 / 48.07
+     - 6.568 / 39.34
+     - vfc_cdc driving vfc_vwc at codes 0, 64 and 127
 
-The intercepts hold the loop delay twice over, once for the delay itself and once for
-the ramp back over the overshoot. With the loop delays of bench vwc_delay at tt (9.0 ns
-at the top and 8.5 ns at the bottom, at 8 uA) the two intercepts come to 35 ns in all,
-as fitted. Do not add a separate delay term when you use these figures. The comparator
-for vl trips 1.4 to 2.4 mV early, which narrows the window slightly. This is part of
+The model takes :math:`C_{eff}` at other codes as piecewise linear through codes 0, 64
+and 127. Code 64 lies about 20 fF off the straight line through all three, because each
+bit that is off hangs its lane and switch on vc. The intercepts hold the loop delay twice
+over, once for the delay itself and once for the ramp back over the overshoot, so do not
+add a separate delay term when you use these figures. The comparator for vl trips 1.4 to
+2.4 mV early, which narrows the window slightly. This is part of
 :math:`C_{eff}\Delta V` and appears as a gain change, not as a bend.
 
-The model reproduces the transistors within 0.15% at every input and corner. Its
-error bows by about ±0.1% over the range (−0.02% at 0.1 V, +0.08% at 0.2 V, −0.11% at
-0.8 V at tt), so the model reads a little more bend than the transistors: 0.19% of
-full scale at the eight inputs against 0.15% at tt. Its 1 mV-step sweep reads 0.23%,
-because a line fitted through 701 points leaves the ends further below it, as the
-15-point transistor transfer does (0.161% at tt, recorded in the transistor sweeps).
-Every figure lies well inside the 1% limit.
+The model reproduces the transistors within 0.06% at every input and corner, and its
+eight-point linearity lies within 0.009% of full scale of the transistors'. Its 1 mV-step
+sweep reads 0.18% at tt, because a line fitted through 701 points leaves the ends further
+below it than a line through eight. Every figure lies well inside the 1% limit.
 
 .. image:: transfer.png
    :width: 600
@@ -346,13 +382,111 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 jitter above is an estimate and not a simulation of the running converter. The model
 bench runs a .noise analysis of each comparator at its threshold, loaded by its
 threshold stage, and integrates the output noise from 1 kHz to 10 GHz. Divided by the
-low-frequency gain, this gives 139 uV rms at the input of comp_n and 248 uV rms at the
-input of comp_p at tt. Each crossing moves by that noise over the ramp slope
-(:math:`I_c/C_{eff}` at the top and :math:`I_d/C_{eff}` at the bottom), and the two
-crossings of a period are taken as independent. The same run checks that the kit's
-rppd resistor makes its thermal noise (kT/C on 1 pF within 10%). Noise of the V-to-I
-converter and of R0 is not included. At 0.1 V, 2.9 ns rms on a period of 20.4 us is
-1.4e-4, far below the resolution of any gate of the counter.
+low-frequency gain, this gives :math:`\sigma_t` = 139 uV rms at the input of comp_n and
+:math:`\sigma_b` = 248 uV rms at the input of comp_p at tt (schematic copies of the
+comparators). fout rises at a bottom crossing and falls at a top crossing, and C0 is not
+reset at a reversal, so the noise of one crossing also sets where the next ramp starts.
+A period from one rising edge of fout to the next holds one top crossing, which moves
+both of its ramps, and begins and ends on a bottom crossing:
+
+.. math::
+
+   \sigma_T^2 = \sigma_t^2 \left(\frac{1}{s_u} + \frac{1}{s_d}\right)^2
+               + \sigma_b^2 \left(\frac{1}{s_u^2} + \frac{1}{s_d^2}\right),
+   \qquad s_u = \frac{I_c}{C_{eff}}, \quad s_d = \frac{I_d}{C_{eff}}
+
+and the falling-to-falling period swaps :math:`\sigma_t` and :math:`\sigma_b`. A
+seeded Monte Carlo of the ideal ramp oscillator agrees with the formula within 1.5%
+(tests/test_model.py). Noise of the mirrors and of R0, integrated over each ramp, is not
+included. The same run checks that the kit's rppd resistor makes its thermal noise
+(kT/C on 1 pF within 10%). At 0.1 V, 5.4 ns rms on a period of 20.3 us is 2.7e-4, far
+below the resolution of any gate of the counter.
+
+Trim
+----
+
+Cf of about 6.8 pF and seven groups of 2\ :sup:`k` MIM units of 44.6 fF form one array,
+common-centroid by bit, inside a ring of dummy units. A unit that is on has its bottom
+plate pulled to vss; a unit that is off has its bottom plate tied to vc, so it carries no
+charge and never floats. vfc_trim shifts the pins from vdd_core to vdd, and inverts
+trim6, so that the pins all low give code 64, at which every figure above is taken.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - 0
+     - 55
+     - 56
+     - 57
+     - 58
+     - 63
+     - 64
+     - 127
+   * - f at 0.8 V, tt (kHz)
+     - 537.22
+     - 401.70
+     - 399.51
+     - 398.06
+     - 396.26
+     - 390.11
+     - 387.67
+     - 305.78
+
+These codes are those that bench trim ran at tt (``signoff run signoff/napvfc.toml``,
+extracted). One code moves f by 0.36 to 0.55% near the target and 0.63% at the major
+carry from 63 to 64, because each bit that is off adds its own lane and switches to vc.
+The carry step holds no capacitor mismatch, because the corners carry none. With the
+kit's MIM matching (1% over the square root of the area in um², so 0.19% σ for a unit),
+the 127 units around the carry give it a spread of about 0.9 fF σ, 0.02 of a code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - f at code 0 / code 127, 0.8 V (kHz)
+     - 537.2 / 305.8
+     - 452.0 / 256.4
+     - 642.6 / 367.4
+   * - Code found
+     - 56
+     - 20
+     - 101
+   * - f at that code (kHz), error against 400 kHz
+     - 399.51, −0.12%
+     - 400.17, +0.04%
+     - 399.86, −0.03%
+   * - Gain untrimmed, best-fit line (kHz/V)
+     - 483.3
+     - 406.1
+     - 578.9
+   * - Intercept of that line (kHz)
+     - 1.54
+     - 1.08
+     - 2.50
+
+The residual after trim is at most 0.5% by the search's rows, and one code is under 0.6%,
+so the nearest code leaves at most about 0.3%. After trim the gain is about 500 kHz/V
+and the intercept scales with it (about 1.6 kHz at tt). With a gated count of the
+counter, the input is
+
+.. math::
+
+   v_{in} = \frac{1}{K}\left(\frac{count \cdot f_{clk}}{2^{14 + 2\,gate\_sel}} - f_0\right)
+
+with K the trimmed gain and :math:`f_0` the intercept, both taken at test with two
+known inputs where the intercept matters.
+
+To trim a part, apply 0.8 V, read the frequency with the counter at gate_sel 2 or more
+(2097 counts at 400 kHz and 50 MHz, 0.05% a count; the shortest gate holds only 131 counts,
+0.76% a count, which is wider than a code), read codes 0 and 127, interpolate the period
+linearly in the code, and then step one code at a time until two neighbouring codes
+bracket 400.0 kHz. Keep the one nearer the target. The code is static: a change while the
+converter runs disturbs the period in which it lands, as the units that switch take or
+give their charge.
 
 Layout
 ------

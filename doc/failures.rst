@@ -188,3 +188,43 @@ After the trim rows were turned beside the array, LVS of vfc_cdc reported a devi
 reached its net only through the substrate, because the straps from the trim ring to
 the block ring were placed with the coordinates of the unturned cell. The strap points
 are now transformed with the rows.
+
+Reversal fit missed on the extracted core
+-----------------------------------------
+With the intercepts taken as a0 + a1/√I, the model bench passed on the schematic (0.28 to
+0.60 ns) but stopped on the extracted core at tt and ff_hot, where the half-period fit
+missed by 1.20 and 1.07 ns against its 1 ns bound (``signoff run signoff/napvfc.toml`` on
+commit b96fc0b). The half periods repeat to 10 ps from one period to the next, so the
+miss was the form of the fit and not noise. A third term, a2 ln(I / 1 uA), brings the
+largest residual to 0.46, 0.25 and 0.19 ns at tt, ss_cold and ff_hot, and the model then
+agrees with the transistors within 0.06%. The model also takes Ceff at other codes as
+piecewise linear through codes 0, 64 and 127, because code 64 lay 20 fF off the
+straight line and a line fitted through all three moved the model's code-64 frequency
+by 0.2%.
+
+Trim fault build shorted vc to the dummy ring
+---------------------------------------------
+The same run did not catch trim_msb_unit: with the MSB's 64 units gone, the layout
+script drew the remaining units as a plain grid, padded with dummies at the right end of
+the last row, and the TopMetal2 wire that takes a padding dummy's top plate to the ring
+crossed the TopMetal2 bridge from vc to the trim ties, so the cell could not be
+extracted (ports vss and vc shorted). The padding now sits at the left end, away from
+the bridge, and the fault's build extracts and fails trim_range_code127 at 474.1 kHz
+at ff_hot.
+
+Model bench short of edges under the charge-mirror fault
+--------------------------------------------------------
+The first clean-clone CI run with the trim (commit f096d79) did not catch
+charge_mirror_half_model: the model bench's forced-current runs had been cut to the
+third fall of up with 30% to spare on the nominal ramps, and with half the charge current
+the period is 1.5 times longer, so the run at 0.8 uA ended with two falls where three
+were needed and the bench stopped without a figure. The bench now checks each record of
+those runs and, where one is short of edges, runs that deck once more at 2.6 times the
+nominal length instead of 1.3.
+
+Converter runs shared their cores
+---------------------------------
+The converter decks fullscale, transfer, startup and psens did not set ngspice's thread
+count, and each run took two threads (255 s of CPU in 130 s of wall time for one
+fullscale run at tt). With eight runs started side by side on eight cores, every run
+then shared its core. Every converter deck now sets one thread, as the block decks did.

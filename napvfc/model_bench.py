@@ -17,10 +17,12 @@ from napvfc.wrdata import read_wrdata
 
 BENCH = decks.BENCH
 
-BLOCKS = ["vtoi", "cdc", "vwc", "trim", "noise"]
 INPUTS = [0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8]
 FORCED = 5
 TRIM_CODES = [0, 127]
+
+# Run length over the nominal for a rerun of a block deck short of edges
+LONG_SPARE = 2.6
 
 # Largest half-period error of the reversal fit
 RESIDUAL_LIMIT_NS = 1.0
@@ -37,6 +39,22 @@ def prepare(name, folder, header, netlist, settings=None):
 
 def simulate(deck):
     return decks.simulate(deck, progress)
+
+
+def simulate_long_enough(name, folder, header, netlist, records):
+    """Run a block deck, and once more at a longer spare where a record is short of edges.
+
+    The runs are sized for nominal mirrors. A circuit whose ramps are slower, as under a
+    planted mirror fault, gets one rerun instead of a failed fit.
+    """
+    figures = simulate(prepare(name, folder, header, netlist))
+    try:
+        for record in records:
+            half_periods(folder / record)
+    except MeasurementError as exc:
+        progress(f"{exc}; running model_{name} again at a spare of {LONG_SPARE}")
+        figures = simulate(prepare(name, folder, header, netlist, {"run_spare": LONG_SPARE}))
+    return figures
 
 
 def series(figures, prefix, count, name):
@@ -125,11 +143,12 @@ def fit_codes(folder, results, converter):
 
 
 def run(folder, header, netlist, temperature):
-    blocks = {name: prepare(name, folder, header, netlist) for name in BLOCKS}
+    blocks = {name: prepare(name, folder, header, netlist) for name in ("vtoi", "cdc", "noise")}
 
     # Run the slow loop beside the short block runs, one thread each
     with ThreadPoolExecutor(max_workers=2) as pool:
-        loop = pool.submit(simulate, blocks["vwc"])
+        loop = pool.submit(simulate_long_enough, "vwc", folder, header, netlist,
+                           [f"vwc_{index}.txt" for index in range(1, FORCED + 1)])
         results = {name: simulate(blocks[name]) for name in ("vtoi", "cdc", "noise")}
         results["vwc"] = loop.result()
         converter, current, t_up, t_down = fit_blocks(folder, results)
@@ -139,7 +158,8 @@ def run(folder, header, netlist, temperature):
         progress(f"model full-scale period {full_scale_period * 1e6:.4g} us")
         deck = prepare("transfer", folder, header, netlist,
                        {"full_scale_period": full_scale_period})
-        codes = pool.submit(simulate, blocks["trim"])
+        codes = pool.submit(simulate_long_enough, "trim", folder, header, netlist,
+                            [f"trim_{index}.txt" for index in range(1, len(TRIM_CODES) + 1)])
         simulate(deck)
         results["trim"] = codes.result()
     converter, ceff = fit_codes(folder, results, converter)

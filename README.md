@@ -13,18 +13,26 @@ converter runs from 3.0 to 3.6 V on sg13_hv devices over -40 to 125 C, with VH, 
  vin ──► vfc_vtoi: vfc_opamp ─► NMOS follower ─► R0 (rppd, 8 x 12.7 kOhm, dummies)
                                     │ isink = vin / R0
  vfc_cdc:  PMOS mirror (+Ic) ──┐    ▼
-           NMOS mirror (−Id) ──┴─ steering switch + dummies ─► vc ─┬─ C0 (cap_cmim, 10 pF)
+           NMOS mirror (−Id) ──┴─ steering switch + dummies ─► vc ─┬─ Cf + code · Cu (cap_cmim)
                                         ▲ up                         │
  vfc_vwc:  vfc_comp_n (vc vs vh) ─ threshold stage ─┐                │
            vfc_comp_p (vc vs vl) ─ threshold stage ─┴─ select (by up) ─► inverter ─► up
            rst_n: up forced high, vc precharged to vl ◄──────────────┘
  vfc_buf:  up ─► fout (vdd), fout_core (vdd_core)
  vfc_bias: ibias ─► bn, bp for every block
+ vfc_trim: trim[6:0] (vdd_core) ─► tp[6:0] (vdd) ─► trim switches of vfc_cdc
 ```
 
+The timing capacitor is a fixed part Cf of about 6.8 pF and seven binary-weighted
+groups of 44.6 fF MIM units, which the trim code switches onto vc. The code is set at
+test so that the output reaches 400.0 kHz at 0.8 V (500 kHz/V). With the trim pins all
+low the code is 64, about 10.1 pF, and every row of the specification is judged there.
+
 Each block is a hand-written SPICE subcircuit in `netlist/`, and the top level is
-`netlist/napvfc.spice`. vfc_vtoi and vfc_cdc are drawn by a KLayout script in
-`layout/`, which reads every size from the block's netlist. The counter that reads
+`netlist/napvfc.spice`. The regular capacitor array of vfc_cdc, `netlist/vfc_cdc_array.spice`,
+is typed out by `netlist/vfc_cdc_array.py` (`make netlist`). vfc_vtoi, vfc_cdc and vfc_trim
+are drawn by KLayout scripts in `layout/`, which read every size from the block's netlist
+and write each matched row and the capacitor array as a literal pattern. The counter that reads
 fout_core, vfc_counter, is synthesisable SystemVerilog in `rtl/`, with its testbench in
 `bench/` and its OpenROAD flow script in `flow/`. The Python model of the converter's
 errors and noise is `napvfc/model.py`.
@@ -46,49 +54,67 @@ runs at the crossings of the corners in `doc/crossings.rst`, the longer sweeps i
 | rst_n | digital input, vdd | active low | power-up reset |
 | fout | digital output, vdd | 0 to 500 kHz | square wave, high while C0 charges, up to 5 pF load |
 | fout_core | digital output, vdd_core | same | level-shifted copy for the counter |
+| trim0 to trim6 | digital inputs, vdd_core | static | gain trim, code = pins XOR 64; all low gives code 64 |
 
 ## Results
 
-The main figures come from `signoff run signoff/napvfc.toml` on the netlists and layout
-script of this commit. vfc_vtoi and vfc_cdc are simulated as extracted from their
-layouts (Magic, capacitance only); vfc_bias, vfc_comp_n, vfc_comp_p and vfc_buf have no
-layout and are simulated from their netlists. The tool's own table therefore writes
-"met on the schematic" for every row, because four blocks are not drawn. The last
-column gives the worst figure of the same row with every block from its netlist, from
-`signoff sim signoff/napvfc.toml transfer fullscale offset loop startup psens --schematic`.
-The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, passives wcs) and ff_hot
-(ff, 3.6 V, 125 C, passives bcs). The offset and duty rows use 30 fixed-seed mismatch
-samples at tt.
+The main figures come from `signoff run signoff/napvfc.toml` on commit b96fc0b, whose
+netlists and product layouts are those of this commit (later commits changed the model,
+the thread count of the decks and the fallback drawing under a fault patch).
+vfc_vtoi, vfc_cdc and vfc_trim are simulated as extracted from their layouts (Magic,
+capacitance only); vfc_bias, vfc_comp_n, vfc_comp_p and vfc_buf have no layout and are
+simulated from their netlists, so the tool's own table writes "met on the schematic"
+for every converter row. Every row of the specification is judged with the trim pins
+low, at code 64. The last column gives the figure of the run on commit 9124e6f, before
+the trim, with vfc_vtoi and vfc_cdc extracted. The corners are tt (3.3 V, 27 C),
+ss_cold (ss, 3.0 V, -40 C, passives wcs) and ff_hot (ff, 3.6 V, 125 C, passives bcs).
+The offset and duty rows use 30 fixed-seed mismatch samples at tt.
 
-| Row | Limit | tt | ss_cold | ff_hot | Worst, schematic |
+| Row | Limit | tt | ss_cold | ff_hot | Worst before the trim |
 |---|---|---|---|---|---|
-| f(0.8 V) / f(0.1 V) | 7 to 9 | 7.863 | 7.887 | 7.805 | 7.804 at ff_hot |
-| Linearity error (% FS) | at most 1.0 | 0.146 | 0.126 | 0.179 | 0.179 at ff_hot |
-| Frequency at 0.8 V (kHz) | 300 to 500 | 385.1 | 322.5 | 463.3 | 324.5 at ss_cold |
-| V-to-I offset, 30 samples at 0.1 and 0.8 V (mV) | ±6 | −2.27 to 1.35, σ 0.77 | | | −1.71 to 2.17, σ 0.92 |
-| Duty cycle at 0.8 V, 30 samples (%) | 45 to 55 | 49.75 to 50.49 | | | 49.70 to 50.43 |
-| Phase margin at 0.1 / 0.8 V (deg) | at least 55 | 69.9 / 78.0 | 77.4 / 87.1 | 63.0 / 68.3 | 65.3 at ff_hot, 0.1 V |
-| First full period after release (us) | at most 60 | 30.6 | 36.7 | 25.3 | 36.5 at ss_cold |
-| Supply current at 0.8 V (uA) | at most 300 | 215.6 | | | 215.6 at tt |
-| Supply sensitivity (%/V, stretch) | ±0.5 | 0.104 | 0.137 | 0.090 | 0.211 at ss_cold |
-| Model against transistors, worst of 8 inputs (%) | at most 1 | 0.114 | 0.106 | 0.146 | |
-| Model frequency at 0.8 V, project row (kHz) | 300 to 500 | 384.7 | 322.2 | 462.7 | |
+| f(0.8 V) / f(0.1 V) | 7 to 9 | 7.863 | 7.887 | 7.805 | 7.805 at ff_hot |
+| Linearity error (% FS) | at most 1.0 | 0.146 | 0.126 | 0.178 | 0.179 at ff_hot |
+| Frequency at 0.8 V (kHz) | 300 to 500 | 387.7 | 325.6 | 464.9 | 322.5 at ss_cold |
+| V-to-I offset, 30 samples at 0.1 and 0.8 V (mV) | ±6 | −2.27 to 1.35, σ 0.77 | | | −2.27 to 1.35, σ 0.77 |
+| Duty cycle at 0.8 V, 30 samples (%) | 45 to 55 | 49.76 to 50.46 | | | 49.75 to 50.49 |
+| Phase margin at 0.1 / 0.8 V (deg) | at least 55 | 69.9 / 78.0 | 77.4 / 87.1 | 63.0 / 68.3 | 63.0 at ff_hot, 0.1 V |
+| First full period after release (us) | at most 60 | 30.4 | 36.3 | 25.2 | 36.7 at ss_cold |
+| Supply current at 0.8 V (uA) | at most 300 | 215.7 | | | 215.6 |
+| Supply sensitivity (%/V, stretch) | ±0.5 | 0.122 | 0.147 | 0.111 | 0.137 at ss_cold |
+| Model against transistors, worst of 8 inputs (%) | at most 1 | 0.017 | 0.004 | 0.059 | 0.146 at ff_hot |
 
-fout_core, the level-shifted copy that the counter reads, runs at the frequency of fout
-at every corner in the same run (385.09, 322.53 and 463.31 kHz) and reaches vdd_core,
-1.20, 1.08 and 1.32 V at tt, ss_cold and ff_hot (bench fullscale). At ss_cold,
-vdd_core is 1.08 V, where the level shifter's PMOS has the least drive.
+The model rows of this table, and of the next one, come from
+`signoff sim signoff/napvfc.toml model --corner tt,ss_cold,ff_hot --samples 0` on the model
+of this commit and the same extracted netlists. fout_core runs at the frequency of fout at
+every corner (387.67, 325.56 and 464.92 kHz) and reaches vdd_core, 1.20, 1.08 and 1.32 V
+(bench fullscale).
 
-The model rows come from the command bench model in the same run
-(`python3 -m napvfc.model_bench`), which fits the model's parameters from block runs of
-the extracted vfc_vtoi and vfc_cdc at each corner and compares the model with the whole
-converter at the eight inputs. The model's 1 mV-step sweep reads a linearity error of
-0.229, 0.198 and 0.292 % FS at tt, ss_cold and ff_hot, and its jitter estimate from the
-comparators' .noise is 2.9 ns rms at 0.1 V and 0.36 ns rms at 0.8 V at tt. The
+The trim rows and the model's own rows are the project's:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| f at code 0, 0.8 V (kHz) | at least 412 | 537.2 | 452.0 | 642.6 |
+| f at code 127, 0.8 V (kHz) | at most 388 | 305.8 | 256.4 | 367.4 |
+| Trim code found | | 56 | 20 | 101 |
+| Trimmed f against 400 kHz (%) | ±0.5 | −0.122 | +0.042 | −0.035 |
+| Step of f from code 63 to 64 (%) | 0 to 1 | 0.629 | 0.612 | 0.648 |
+| Model frequency at 0.8 V (kHz) | 300 to 500 | 387.7 | 325.6 | 465.1 |
+| Model's reversal fit, largest residual (ns) | at most 1 | 0.456 | 0.247 | 0.189 |
+| Model's 8-point linearity less the transistors' (% FS) | ±0.05 | +0.003 | +0.001 | +0.009 |
+| Model's trim code | | 57 | 21 | 103 |
+
+The trim figures come from bench trim (`python3 -m napvfc.trim_bench`), which runs the
+converter at codes 0, 63, 64 and 127, interpolates the code for 400.0 kHz, runs that code
+and its neighbour, and walks on, one code at a time, until two neighbouring codes bracket
+the target. The model's code lies one code from the search's at tt, two at ff_hot, because
+the model takes Ceff as piecewise linear between codes 0, 64 and 127 while each bit that is
+off adds its own lane and switch to vc. The model's 1 mV-step sweep reads 0.180, 0.151 and
+0.234 % FS at tt, ss_cold and ff_hot, and its jitter estimate is 4.53 ns rms rising to
+rising and 5.40 ns falling to falling at 0.1 V, 0.57 and 0.68 ns at 0.8 V, at tt. The
 datasheet gives the fitted parameters and says how the jitter is estimated.
 
-The counter rows come from the same run, at tt alone, because the logic has no analog
-corner:
+The counter rows come from the same sign-off run, at tt alone, because the logic has no
+analog corner:
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
@@ -101,52 +127,68 @@ corner:
 The routed counter holds 322 cells without fill, 6144 um² of cell area on a die of
 21987 um², at 50 MHz.
 
-The 30 offset samples differ between the two runs although the amplifier's transistors
-are the same. The tool renumbers the devices of an extracted netlist, which is the
-likely cause; it was not checked further. Both sets lie inside ±6 mV.
-
 The transfer at tt, extracted core, from the same run:
 
 | vin (V) | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 | 0.7 | 0.8 |
 |---|---|---|---|---|---|---|---|---|
-| f (kHz) | 48.98 | 97.51 | 145.81 | 193.94 | 241.92 | 289.77 | 337.49 | 385.09 |
-| Residual (kHz) | −0.563 | −0.040 | 0.256 | 0.381 | 0.357 | 0.198 | −0.090 | −0.499 |
+| f (kHz) | 49.30 | 98.16 | 146.79 | 195.24 | 243.55 | 291.71 | 339.76 | 387.67 |
 
-The faults planted in the circuits and the logic are caught in the same run: halving
-the NMOS charge mirror (charge_mirror_half) gives 215.6 kHz at ss_cold against the
-300 kHz limit, and the same patch moves the model's own full-scale frequency below
-300 kHz (charge_mirror_half_model); a 100 fF Miller capacitor (miller_100f) gives a
-phase margin of 11.6 degrees; and the counter's synchroniser taken from its first
-stage (counter_sync_first_stage) fails 10 checks of the counter testbench. The circuit
-faults rebuild the layout from the patched netlist first.
+The best-fit line through these points has a gain of 483.3 kHz/V and an intercept of
+1.54 kHz at tt (406.1 kHz/V and 1.08 kHz at ss_cold, 578.9 kHz/V and 2.50 kHz at ff_hot).
+
+The faults planted in the circuits, the layout and the logic are caught in the same
+run: the charge copy of vfc_cdc with two of its four PMOS units (charge_mirror_half)
+gives 217.6 kHz at ss_cold against the 300 kHz limit; a 100 fF Miller capacitor
+(miller_100f) gives a phase margin of 11.6 degrees; and the counter's synchroniser
+taken from its first stage (counter_sync_first_stage) fails 10 checks of the counter
+testbench. The circuit faults rebuild the layout from the patched netlist first. In that
+run two faults were not caught: trim_msb_unit, because its fallback drawing shorted vc
+to the dummy ring and the cell could not be extracted, and charge_mirror_half_model,
+because the model bench of that commit stopped on its reversal fit without the fault
+too. Both causes are mended in this commit (`doc/failures.rst`); the CI run below
+checks them.
 
 ### Drawn blocks
 
-`signoff run signoff/vfc_vtoi.toml` and `signoff run signoff/vfc_cdc.toml` check each
-drawn block with the kit's DRC deck, Netgen LVS against its netlist, Magic extraction,
-and one row of the block's own at the three corners (these rows are the project's,
-not the specification's):
+`signoff run` on signoff/vfc_vtoi.toml, signoff/vfc_cdc.toml and signoff/vfc_trim.toml
+checks each drawn block with the kit's DRC deck, Netgen LVS against its netlist, Magic
+extraction, and rows of the block's own (the project's, not the specification's). The
+wiring figure is Magic's capacitance without the floating nodes that it leaves on rppd
+bodies (257.4 fF of them in vfc_vtoi, 514.5 fF with them).
 
-| Block | Size | Devices | Wiring | DRC | LVS | Row: tt / ss_cold / ff_hot |
+| Block | Size | Devices | Wiring | DRC | LVS | Rows: tt / ss_cold / ff_hot |
 |---|---|---|---|---|---|---|
-| vfc_vtoi | 111.2 x 103.5 um | 21 | 514.5 fF | no violation | match | v(sense) − v(vin) at 0.8 V: −0.031 / −0.043 / −0.015 mV (±6) |
-| vfc_cdc | 95.5 x 129.6 um | 32 | 181.5 fF | no violation | match | Ic/Id at 8 uA: 99.53 / 99.57 / 99.51 % (99 to 101) |
+| vfc_vtoi | 111.2 x 103.5 um | 21 | 257.1 fF | no violation | match | v(sense) − v(vin) at 0.8 V: −0.031 / −0.043 / −0.015 mV (±6) |
+| vfc_cdc | 176.8 x 192.2 um | 63 MOS, 131 MIM and 53 dummy units | 708.9 fF, 194.5 fF of it on vc | no violation | match | Ic/Id at 8 uA: 99.53 / 99.57 / 99.46 % (99 to 101) |
+| vfc_trim | 68.3 x 40.1 um | 56 | 136.6 fF | no violation | match | outputs within 0.001 mV of their rails (50 mV), idle current 5.8 nA from vdd and 1.0 nA from vdd_core at ff_hot (1 uA), latch ratio 9.13 / 5.36 / 12.55 and 3.90 at sf_cold (at least 2) |
+
+vfc_trim has a fourth corner of its own, sf_cold (sf, 3.6 V, -40 C, vdd_core 1.08 V),
+where its level shifters are hardest to flip: the weakest NMOS pull-down on the lowest
+core supply against the strongest cross-coupled PMOS on the highest vdd. Its row
+trim_ratio divides the pull-down current at half vdd by the most that the cross-coupled
+PMOS sources, for the worst bit and half.
 
 The layout fault r0_strap, a patch to the layout script that straps one R0 segment
-with Metal1, fails LVS of vfc_vtoi in the same run (R0 reads L = 781.68 um in the
-netlist and 683.97 um in the layout). The project's own rule script,
-`python3 -m napvfc.rules build/gds/vfc_vtoi.gds build/gds/vfc_cdc.gds`, measures the
-substrate-tie distance of rule LU.b and the spacing beside wide metal on both layouts
-and finds no violation.
+with Metal1, fails LVS of vfc_vtoi; trim_pulldown_small, bit 3's pull-down shrunk from
+4 to 1 um, fails trim_ratio of vfc_trim. The project's own rule script,
+`python3 -m napvfc.rules build/gds/vfc_vtoi.gds build/gds/vfc_cdc.gds build/gds/vfc_trim.gds`,
+measures the substrate-tie distance of rule LU.b and the spacing beside wide metal on
+the three layouts and finds no violation.
 
 ![vfc_vtoi](doc/layout_vfc_vtoi.png) ![vfc_cdc](doc/layout_vfc_cdc.png)
+![vfc_trim](doc/layout_vfc_trim.png)
 
-vfc_vtoi (left): the input pair and load of vfc_opamp as common-centroid rows with
-dummies, the follower, the Miller capacitor, and R0 as eight rppd segments between its
-dummies on the right. vfc_cdc (right): the PMOS and NMOS mirrors as common-centroid rows
-with dummies, the steering switches, and C0 as 2 x 2 MIM units. Tap rings enclose
-the transistor rows and each cell, and every port, with sense and gate of vfc_vtoi, is labelled on
-metal in the top cell. `make layout-png` draws these pictures.
+vfc_vtoi: the input pair and load of vfc_opamp as common-centroid rows with dummies
+(`D B A A B B A A B B A A B B A A B B A A B D` and `D B A A B D`), the follower, the
+Miller capacitor, and R0 as eight rppd segments between its dummies. vfc_cdc: the PMOS
+and NMOS mirrors as common-centroid rows with dummies, the steering switches, the
+capacitor array (Cf in two plates above and two below a block of 16 x 8 units, bits 5
+and 6 in whole rows, bits 0 to 4 in point-symmetric pairs in the two centre rows, inside
+a ring of dummy units), and the trim switches beside the array, each bit next to its
+rows. vfc_trim: seven level shifters side by side, the vdd_core PMOS, the NMOS and the
+vdd PMOS each in its own ring. Every matched row and the array are written as literal
+patterns in the block's script, and every port, with sense and gate of vfc_vtoi, is
+labelled on metal in the top cell. `make layout-png` draws these pictures.
 
 ### Crossings
 
@@ -204,7 +246,8 @@ Install the measurement package and run the tests:
     make test
 
 Draw the layouts into `build/gds/` and, after a layout change, redraw the pictures in
-`doc/`:
+`doc/`. `make layout` types out the capacitor array of vfc_cdc first, and
+`CELLS=vfc_cdc` (a comma-separated list) draws only the blocks named:
 
     make layout
     make layout-png
@@ -213,8 +256,8 @@ Simulate the converter at typical and print its transfer table:
 
     make transfer
 
-Run the sign-off of the converter, as CI does (`signoff run` on the other two
-configurations signs off the drawn blocks):
+Run the sign-off of the converter, as CI does (`signoff run` on signoff/vfc_vtoi.toml,
+signoff/vfc_cdc.toml and signoff/vfc_trim.toml signs off the drawn blocks):
 
     make signoff
 
@@ -223,7 +266,8 @@ Run the counter's testbench and its OpenROAD flow (about 2 minutes):
     make counter-bench
     make counter-flow
 
-Run the crossings outside CI (about 11 minutes on 8 cores):
+Run the crossings outside CI, with the trim's reach at the slowest and the fastest
+crossing:
 
     make crossings
 
@@ -235,6 +279,11 @@ the full-scale frequency against temperature and supply:
     make transfer15
     make sweep-supply-temp
 
+Sweep a converter trimmed at tt over temperature and supply, with the code that bench
+trim found at tt:
+
+    make sweep-trimmed TRIM_CODE=56
+
 Redraw the datasheet's curves from a sign-off run's folder (by default
 `build/signoff/napvfc`) and the sweep folders:
 
@@ -242,7 +291,7 @@ Redraw the datasheet's curves from a sign-off run's folder (by default
     make plots
 
 `.ci/run` installs what it uses, runs `make test`, draws the layouts, runs the rule
-script on both, runs `signoff run` on every configuration in `signoff/`, and prints
+script on all three, runs `signoff run` on every configuration in `signoff/`, and prints
 `signoff/pending`.
 
 ## CPU time
@@ -284,6 +333,9 @@ supply range, and no lifetime figure is claimed.
 
 vfc_bias, vfc_comp_n, vfc_comp_p and vfc_buf are not drawn, so every row is judged with
 them from their netlists.
+
+The trim code is static. A change while the converter runs disturbs the period in which
+it lands.
 
 The period jitter is an estimate from .noise of the comparators, because ngspice has no
 periodic noise analysis and its devices are silent in transient.
