@@ -139,3 +139,49 @@ as 1/I: it acts as a fixed charge of 17 to 19 fC at each top reversal on 10 pF, 
 to 1.9 mV of window, which in the period equation changes the gain and not the
 linearity. Its source inside the extracted vfc_cdc was not isolated. The same scaling,
 smaller, shows at ss_hot_wcs (7.1 ns at 1 uA, 1.6 ns at 8 uA).
+
+Trim at the slowest and the fastest crossing
+--------------------------------------------
+
+The trim must reach 400 kHz at 0.8 V at the crossing with the lowest frequency and at
+the one with the highest. The slowest is ss_hot_wcs. The fastest is a fifth crossing,
+ff_cold_bcs (ff, 3.6 V, -40 C, bcs passives, vdd_core 1.32 V), which puts fast devices,
+fast passives and the lowest rppd of the cold end together. ``make crossings`` runs
+trim_range and trim there, with vfc_vtoi, vfc_cdc and vfc_trim extracted; fullscale was
+run in the same command (``signoff sim bench/crossings.toml trim_range trim fullscale
+--corner ss_hot_wcs,ff_cold_bcs --samples 0``) on commit 774b838's netlists and layouts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench), limit
+     - ss_hot_wcs
+     - ff_cold_bcs
+   * - Frequency at 0.8 V, code 64 (kHz), 300 to 500 (fullscale)
+     - 314.88
+     - 481.10
+   * - f at code 0 (kHz), at least 412 (trim_range)
+     - 436.81
+     - 665.65
+   * - f at code 127 (kHz), at most 388 (trim_range)
+     - 248.11
+     - 379.98
+   * - Code found (trim)
+     - 14
+     - 110
+   * - Trimmed f against 400 kHz (%), within ±0.5 (trim)
+     - +0.158
+     - +0.051
+   * - Step from code 63 to 64 (%), 0 to 1 (trim)
+     - 0.614
+     - 0.647
+   * - Supply current at 0.8 V (uA) (fullscale)
+     - 204.1
+     - 230.8
+
+Every trim row holds at both. The reach is least at code 127 at ff_cold_bcs, 2.1% below
+its 388 kHz bound, and at code 0 at ss_hot_wcs, 6.0% above its 412 kHz bound. The code-64
+frequency at ss_hot_wcs, 314.88 kHz, is 0.9 kHz above the 311.97 kHz of the same crossing
+before the trim, because Cf was set to bring code 64 back to its centre; ff_cold_bcs, at
+481.10 kHz, is now the highest frequency of any corner or crossing, 3.8% under the
+500 kHz limit.

@@ -480,6 +480,35 @@ counter, the input is
 with K the trimmed gain and :math:`f_0` the intercept, both taken at test with two
 known inputs where the intercept matters.
 
+A part trimmed at 27 C and 3.3 V drifts with temperature by the tempco of rppd, and
+hardly with supply (``make sweep-trimmed TRIM_CODE=56``: bench trimmed at tt, code 56,
+0.8 V, vfc_vtoi, vfc_cdc and vfc_trim extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature (C)
+     - -40
+     - 0
+     - 27
+     - 85
+     - 125
+   * - f (kHz)
+     - 404.07
+     - 401.51
+     - 399.51
+     - 394.55
+     - 390.63
+   * - Change from 27 C (%)
+     - +1.14
+     - +0.50
+     - 0
+     - −1.24
+     - −2.22
+
+That is −204 ppm/C on average over the range. Over 3.0 to 3.6 V at 27 C the trimmed
+frequency moves from 399.36 to 399.64 kHz, 0.12%/V.
+
 To trim a part, apply 0.8 V, read the frequency with the counter at gate_sel 2 or more
 (2097 counts at 400 kHz and 50 MHz, 0.05% a count; the shortest gate holds only 131 counts,
 0.76% a count, which is wider than a code), read codes 0 and 127, interpolate the period

@@ -341,3 +341,48 @@ The model reads more bend than the 15-point transistor transfer (0.229 against 0
 at tt), because its error against the transistors bows by about ±0.1% over the range.
 The row model_agreement bounds that error at the eight inputs (0.114, 0.106 and
 0.146% at tt, ss_cold and ff_hot).
+
+Trimmed frequency against temperature and supply
+------------------------------------------------
+
+The bench trimmed (the converter at one trim code, 0.8 V input) was run at tt with code
+56, the code that bench trim finds at tt, 27 C and 3.3 V, over temperature at 3.3 V and
+over supply at 27 C, with vfc_vtoi, vfc_cdc and vfc_trim extracted
+(``make sweep-trimmed TRIM_CODE=56``, folders ``build/sweep_trimmed_temperature`` and
+``build/sweep_trimmed_supply``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature (C)
+     - -40
+     - 0
+     - 27
+     - 85
+     - 125
+   * - f (kHz)
+     - 404.07
+     - 401.51
+     - 399.51
+     - 394.55
+     - 390.63
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply (V)
+     - 3.0
+     - 3.15
+     - 3.3
+     - 3.45
+     - 3.6
+   * - f (kHz)
+     - 399.36
+     - 399.44
+     - 399.51
+     - 399.57
+     - 399.64
+
+The trim removes the spread of process and passives at test, not the drift: the
+frequency falls by 3.3% from -40 to 125 C, about −204 ppm/C, mostly the temperature
+coefficient of rppd, and moves by 0.12%/V with supply.

@@ -296,34 +296,31 @@ script on all three, runs `signoff run` on every configuration in `signoff/`, an
 
 ## CPU time
 
-CPU time of one run of each bench at tt, single-threaded (`signoff sim CONFIG BENCH
---corner tt -j 1`, timed with GNU time, vfc_vtoi and vfc_cdc extracted), and the number
-of runs that one `signoff run` makes of it:
+Wall time of each run of a bench in the converter's sign-off, as the clean-clone CI run
+of commit f096d79 made them (eight runs side by side on 8 cores, one ngspice thread each,
+vfc_vtoi, vfc_cdc and vfc_trim extracted), and the number of runs that one
+`signoff run` makes:
 
-| Bench | CPU time of one run | Runs in a sign-off |
+| Bench | Wall time of one run | Runs in a sign-off |
 |---|---|---|
-| transfer (8 inputs) | 229 s | 3 |
-| fullscale | 63 s | 33 (3 corners, 30 samples) |
-| psens | 119 s | 3 |
-| startup | 41 s | 3 |
+| transfer (8 inputs) | 630 s | 3 |
+| fullscale | 145 s | 33 (3 corners, 30 samples) |
+| psens | 301 s | 3 |
+| startup | 90 s | 3 |
 | offset | about 1 s | 60 (30 samples at 0.1 and 0.8 V) |
-| loop | 3 s for both inputs | 3 corners, both inputs |
-| vwc_delay | 110 s | not in a sign-off |
-| model | 318 s of user time, two ngspice runs at a time (bash `time`) | 3 |
-| counter | 30 s of wall time (`make counter-bench`) | 1 |
-| counter_flow | 128 s of wall time on 2 threads (`make counter-flow`) | 1 |
-| comp_delay | 2 s | not in a sign-off |
-| loop_broken | 2 s | not in a sign-off |
-| vtoi_error (signoff/vfc_vtoi.toml) | 2 s | 3 |
-| cdc_ratio (signoff/vfc_cdc.toml) | 3 s | 3 |
+| loop | under 1 s for both inputs | 3 corners, both inputs |
+| trim_range | 276 s | 3 |
+| trim | 525 s, two ngspice runs at a time, 6 to 8 codes | 3 |
+| model | 632 s, two ngspice runs at a time | 3 |
+| counter | 30 s | 1 |
+| counter_flow | 72 s | 1 |
 
-The times include the start of `signoff sim`, about 1 s. The sign-off run
-of the results above, with the model and the counter, took 23 min 17 s of wall time on
-8 cores and 105 CPU minutes (12 min 41 s for the rows, 10 min 35 s for the four
-faults, each circuit fault with its layout rebuilt), and ended SIGNOFF PASS. The two
-block configurations take 12 s and 7 s. `.ci/run` on a clean clone of commit 176a7a4,
-with an empty HOME, took 1280 s of wall time on 8 cores, of which 707 s were the
-converter's rows and 540 s its four faults.
+A converter run takes about 2.3 times as long as before the trim (fullscale 63 s of CPU
+on an idle machine then), because vfc_cdc now holds 35 more transistors and 184 MIM
+units (131 in use, 53 dummies) and vfc_trim 56 transistors, each of them evaluated at
+every step. That CI run took 2582 s of wall time, 1747 s of it for the converter's
+rows and 775 s for its five faults; the block configurations take under a minute each.
+This is over the 30 minutes that CI aims at.
 
 ## Caveats
 
