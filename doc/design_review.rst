@@ -311,7 +311,7 @@ fixed before the work started.
      - high
      - each intercept fitted as a function of the forced current over at least four
        currents from 0.8 to 10 uA, its largest residual printed and bounded at 1 ns
-     - project rows model_fit_residual and model_linearity at every corner
+     - project rows model_reversal_fit and model_linearity at every corner
    * - The datasheet lacked figures that an integrator designs with (pin loads, ibias
        compliance, reset current, input beyond the range, rst_n width, fout edges,
        area)
@@ -379,8 +379,8 @@ fixed before the work started.
    * - The trim range left out fixed capacitance (about 90 fF of comparator gates,
        switches and wiring, and the off units), so code 0 could miss 412 kHz
      - medium
-     - Cf of four 1.78 pF plates and units of 44.6 fF, giving about 7.3 to 12.9 pF;
-       trim_range also run at the slowest and the fastest crossing
+     - Cf of four 1.71 pF plates and units of 44.6 fF, about 7.3 to 12.9 pF with the
+       parasitics, and trim_range also run at the slowest and the fastest crossing
      - project rows trim_range_code0 and trim_range_code127 at every corner;
        ``make crossings``
    * - The level shifter's hardest flip was placed at ss_cold, while the supplies are
