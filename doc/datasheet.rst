@@ -520,9 +520,10 @@ give their charge.
 Layout
 ------
 
-vfc_vtoi and vfc_cdc are drawn by a KLayout script from the kit's PCells and pass the
-kit's DRC and an LVS match (``signoff run signoff/vfc_vtoi.toml`` and
-``signoff run signoff/vfc_cdc.toml``).
+vfc_vtoi, vfc_cdc and vfc_trim are drawn by KLayout scripts from the kit's PCells and
+pass the kit's DRC and an LVS match (``signoff run`` on signoff/vfc_vtoi.toml,
+signoff/vfc_cdc.toml and signoff/vfc_trim.toml). The wiring capacitance is Magic's,
+without the floating nodes that it leaves on the rppd bodies of vfc_vtoi (257.4 fF).
 
 .. list-table::
    :header-rows: 1
@@ -534,16 +535,25 @@ kit's DRC and an LVS match (``signoff run signoff/vfc_vtoi.toml`` and
    * - vfc_vtoi
      - 111.2 x 103.5 um
      - 21
-     - 514.5 fF
+     - 257.1 fF
    * - vfc_cdc
-     - 95.5 x 129.6 um
-     - 32
-     - 181.5 fF
+     - 176.8 x 192.2 um
+     - 63 MOS, 131 MIM units and 53 dummy units
+     - 708.9 fF, 194.5 fF of it on vc
+   * - vfc_trim
+     - 68.3 x 40.1 um
+     - 56
+     - 136.6 fF
+
+The three cells take 0.048 mm² together (11506, 33983 and 2739 um²).
 
 .. image:: layout_vfc_vtoi.png
    :width: 300
 
 .. image:: layout_vfc_cdc.png
+   :width: 300
+
+.. image:: layout_vfc_trim.png
    :width: 300
 
 vfc_bias, vfc_comp_n, vfc_comp_p and vfc_buf are not drawn. Their rows are judged on
