@@ -132,21 +132,23 @@ The transfer at tt, extracted core, from the same run:
 | vin (V) | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 | 0.7 | 0.8 |
 |---|---|---|---|---|---|---|---|---|
 | f (kHz) | 49.30 | 98.16 | 146.79 | 195.24 | 243.55 | 291.71 | 339.76 | 387.67 |
+| Residual (kHz) | −0.566 | −0.040 | 0.258 | 0.383 | 0.359 | 0.198 | −0.090 | −0.501 |
 
 The best-fit line through these points has a gain of 483.3 kHz/V and an intercept of
 1.54 kHz at tt (406.1 kHz/V and 1.08 kHz at ss_cold, 578.9 kHz/V and 2.50 kHz at ff_hot).
 
-The faults planted in the circuits, the layout and the logic are caught in the same
-run: the charge copy of vfc_cdc with two of its four PMOS units (charge_mirror_half)
-gives 217.6 kHz at ss_cold against the 300 kHz limit; a 100 fF Miller capacitor
-(miller_100f) gives a phase margin of 11.6 degrees; and the counter's synchroniser
-taken from its first stage (counter_sync_first_stage) fails 10 checks of the counter
-testbench. The circuit faults rebuild the layout from the patched netlist first. In that
-run two faults were not caught: trim_msb_unit, because its fallback drawing shorted vc
-to the dummy ring and the cell could not be extracted, and charge_mirror_half_model,
-because the model bench of that commit stopped on its reversal fit without the fault
-too. Both causes are mended in this commit (`doc/failures.rst`); the CI run below
-checks them.
+The faults planted in the circuits and the logic are judged by the clean-clone CI runs.
+In the run of commit f096d79, the charge copy of vfc_cdc with two of its four PMOS units
+(charge_mirror_half) gave 217.6 kHz at ss_cold against the 300 kHz limit; a 100 fF
+Miller capacitor (miller_100f) gave a phase margin of 11.6 degrees; the counter's
+synchroniser taken from its first stage (counter_sync_first_stage) failed 10 checks of
+the counter testbench; and the capacitor generator stopped one bit short
+(trim_msb_unit), so that the MSB has no units, gave 474.1 kHz at code 127 at ff_hot
+against 388 kHz. The same charge-copy patch did not move the model's own full-scale
+row there (charge_mirror_half_model), because the model bench's block runs ended short
+of edges under it; the bench now reruns such a deck at a longer length, and in the run
+of commit da7c367 the faulty model reads 217.7 kHz at ss_cold. The circuit faults
+rebuild the layout from the patched netlist or generator first.
 
 ### Drawn blocks
 
