@@ -128,10 +128,10 @@ Electrical characteristics
 The corners are tt (3.3 V, 27 C), ss_cold (slow process, 3.0 V, -40 C, slow
 passives) and ff_hot (fast process, 3.6 V, 125 C, fast passives). The minimum and
 maximum are taken over the three corners, unless a mismatch run is named. Figures marked
-extracted come from ``signoff run signoff/napvfc.toml`` on commit b96fc0b, which
-simulates vfc_vtoi, vfc_cdc and vfc_trim as extracted from their layouts and the other
-blocks from their netlists, with the trim pins low (code 64). Figures marked model come
-from ``signoff sim signoff/napvfc.toml model`` on the same extracted netlists.
+extracted come from ``signoff run signoff/napvfc.toml`` in the clean-clone CI run of
+commit da7c367, which simulates vfc_vtoi, vfc_cdc and vfc_trim as extracted from their
+layouts and the other blocks from their netlists, with the trim pins low (code 64).
+Figures marked model come from the model bench of the same run.
 
 .. list-table::
    :header-rows: 1

@@ -58,10 +58,10 @@ runs at the crossings of the corners in `doc/crossings.rst`, the longer sweeps i
 
 ## Results
 
-The main figures come from `signoff run signoff/napvfc.toml` on commit b96fc0b, whose
-netlists and product layouts are those of this commit (later commits changed the model,
-the thread count of the decks and the fallback drawing under a fault patch).
-vfc_vtoi, vfc_cdc and vfc_trim are simulated as extracted from their layouts (Magic,
+The main figures come from `signoff run signoff/napvfc.toml` in the clean-clone CI run
+of commit da7c367, whose netlists, layouts and benches are those of this commit (later
+commits changed the documents only). An earlier run on commit b96fc0b, with the same
+netlists and product layouts, gave the same row figures. vfc_vtoi, vfc_cdc and vfc_trim are simulated as extracted from their layouts (Magic,
 capacitance only); vfc_bias, vfc_comp_n, vfc_comp_p and vfc_buf have no layout and are
 simulated from their netlists, so the tool's own table writes "met on the schematic"
 for every converter row. Every row of the specification is judged with the trim pins
@@ -83,9 +83,7 @@ The offset and duty rows use 30 fixed-seed mismatch samples at tt.
 | Supply sensitivity (%/V, stretch) | ±0.5 | 0.122 | 0.147 | 0.111 | 0.137 at ss_cold |
 | Model against transistors, worst of 8 inputs (%) | at most 1 | 0.017 | 0.004 | 0.059 | 0.146 at ff_hot |
 
-The model rows of this table, and of the next one, come from
-`signoff sim signoff/napvfc.toml model --corner tt,ss_cold,ff_hot --samples 0` on the model
-of this commit and the same extracted netlists. fout_core runs at the frequency of fout at
+fout_core runs at the frequency of fout at
 every corner (387.67, 325.56 and 464.92 kHz) and reaches vdd_core, 1.20, 1.08 and 1.32 V
 (bench fullscale).
 
