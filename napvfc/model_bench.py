@@ -27,6 +27,7 @@ LONG_SPARE = 2.6
 # Largest half-period error of the reversal fit
 RESIDUAL_LIMIT_NS = 1.0
 
+
 def progress(message):
     print(f"model: {message}", file=sys.stderr, flush=True)
 
