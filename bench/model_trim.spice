@@ -4,7 +4,7 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3 vdd_core=1.2
-.options method=gear maxord=1 reltol=1e-4
+.options method=gear maxord=1 reltol=3e-4
 
 .include ../netlist/vfc_bias.spice
 .include ../netlist/vfc_cdc.spice
@@ -75,7 +75,7 @@ foreach level 0 1
   reset
   let code = 127 * $level
   let stop = 0.3e-6 + spare * 2.5 * 2 * 1.1 * (7.4e-12 + code * 44e-15) / 8e-6
-  tran 2n $&stop 0 5n
+  tran 2n $&stop 0 20n
   set file = trim_{$&index}.txt
   wrdata $file v(up) v(rst_n)
   let iset_ua = 1e6 * forced

@@ -4,7 +4,7 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3 vdd_core=1.2
-.options method=gear maxord=1 reltol=1e-4
+.options method=gear maxord=1 reltol=3e-4
 
 .include ../netlist/vfc_bias.spice
 .include ../netlist/vfc_cdc.spice
@@ -12,6 +12,13 @@
 .include ../netlist/vfc_buf.spice
 
 .param iset=1u
+
+* forced currents first_point to last_point of the five; the model bench runs them
+* in groups side by side
+.param first_point=1
+.param last_point=5
+.csparam first = {first_point}
+.csparam last = {last_point}
 
 * run length over the nominal, which the model bench raises for slow ramps
 .param run_spare=1.3
@@ -55,18 +62,20 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(up) v(rst_n)
-let index = 1
-foreach current 0.8 1.6 3.2 6.4 12
-
+compose currents values 0.8 1.6 3.2 6.4 12
+let index = first
+while index <= last
   * run to the third fall of up after release (2.5 periods), with 30% of
   * margin on 11 pF
-  alterparam iset = {$current}u
+  let current = currents[index - 1]
+  let forced = current * 1e-6
+  alterparam iset = $&forced
   reset
-  let stop = 0.3e-6 + spare * 2.5 * 2 * 11e-12 / ($current * 1e-6)
-  tran 2n $&stop 0 5n
+  let stop = 0.3e-6 + spare * 2.5 * 2 * 11e-12 / forced
+  tran 2n $&stop 0 20n
   set file = vwc_{$&index}.txt
   wrdata $file v(up) v(rst_n)
-  let iset_ua = $current
+  let iset_ua = current
   echo "iset_ua_$&index = $&iset_ua"
   let index = index + 1
 end

@@ -4,7 +4,7 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3 vdd_core=1.2
-.options method=gear maxord=1 reltol=1e-4
+.options method=gear maxord=1 reltol=3e-4
 
 .include harness.spice
 
@@ -19,7 +19,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(fout) v(rst_n)
-tran 2n 80u 0 5n uic
+tran 2n 80u 0 20n uic
 wrdata startup.txt v(fout) v(rst_n)
 .endc
 

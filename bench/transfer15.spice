@@ -4,7 +4,7 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3 vdd_core=1.2
-.options method=gear maxord=1 reltol=1e-4
+.options method=gear maxord=1 reltol=3e-4
 
 .include harness.spice
 
@@ -24,7 +24,7 @@ let index = 1
 foreach level 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8
   alter vin dc = $level
   let stop = 2u + 4.5 * 2.6u * 0.8 / $level
-  tran 2n $&stop 0 5n
+  tran 2n $&stop 0 20n
   set file = transfer_{$&index}.txt
   wrdata $file v(fout) v(rst_n) v(vin)
   let index = index + 1

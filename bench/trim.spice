@@ -4,7 +4,7 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3 vdd_core=1.2
-.options method=gear maxord=1 reltol=1e-4
+.options method=gear maxord=1 reltol=3e-4
 
 * trim code and run length, which the trim bench sets
 * Pin k carries bit k of the code, pin 6 inverted, so that all-low pins give code 64.
@@ -39,7 +39,7 @@ alter vtrim3 dc = $&level3
 alter vtrim4 dc = $&level4
 alter vtrim5 dc = $&level5
 alter vtrim6 dc = $&level6
-tran 2n $&run_stop 0 5n
+tran 2n $&run_stop 0 20n
 wrdata trim.txt v(fout) v(rst_n)
 echo "code = $&trim_code"
 .endc

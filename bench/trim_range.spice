@@ -4,7 +4,7 @@
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd=3.3 vdd_core=1.2
-.options method=gear maxord=1 reltol=1e-4
+.options method=gear maxord=1 reltol=3e-4
 .csparam pin_high = {vdd_core}
 
 .include harness.spice
@@ -22,13 +22,13 @@ set wr_singlescale
 set wr_vecnames
 save v(fout) v(rst_n)
 alter vtrim6 dc = $&pin_high
-tran 2n 20u 0 5n
+tran 2n 20u 0 20n
 wrdata trim_code0.txt v(fout) v(rst_n)
 alter vtrim6 dc = 0
 foreach pin vtrim0 vtrim1 vtrim2 vtrim3 vtrim4 vtrim5
   alter $pin dc = $&pin_high
 end
-tran 2n 30u 0 5n
+tran 2n 30u 0 20n
 wrdata trim_code127.txt v(fout) v(rst_n)
 .endc
 

@@ -52,8 +52,10 @@ The last column names the row, bench or fault of this project that covers it.
        takes 91,000 points
      - medium
      - an explicit maximum step in every converter bench, checked once against a
-       finer one, and the CPU time of each bench recorded. The step is 5 ns with
-       backward Euler, because 20 ns stalled ngspice (see the design failures)
+       finer one, and the CPU time of each bench recorded. The step was 5 ns with
+       backward Euler at reltol 1e-4; since the trim it is 20 ns at reltol 3e-4,
+       compared with the earlier setting on the extracted core (see the design
+       failures)
      - the step check in the design failures; CPU times in the README
    * - A realised typical full scale of 379 kHz puts the slow-hot crossing at 304 kHz
      - low

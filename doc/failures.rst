@@ -228,3 +228,51 @@ The converter decks fullscale, transfer, startup and psens did not set ngspice's
 count, and each run took two threads (255 s of CPU in 130 s of wall time for one
 fullscale run at tt). With eight runs started side by side on eight cores, every run
 then shared its core. Every converter deck now sets one thread, as the block decks did.
+
+Model bench stopped on the reversal residual under the charge-mirror fault
+--------------------------------------------------------------------------
+The second clean-clone CI run with the trim (commit da7c367, 4264 s) still did not catch
+charge_mirror_half_model. With the reruns at 2.6 times the length the records held their
+edges, but with half the charge current the reversal fit missed a half period by
+1.01 ns at tt, and the bench exited with an error after printing its figures, so
+signoff took no figure from it and judged the fault not caught. The residual is a figure
+with a row of its own (model_reversal_fit, at most 1 ns), so the bench now prints every
+figure, writes a line to its log when the residual is over the bound, and exits 0; the
+row fails on the figure as every other row does.
+
+Sign-off run three times over its time
+--------------------------------------
+The same run took 4264 s against 30 minutes: 1771 s of rows and 2426 s of faults. The
+trim added 91 transistors to the converter, all static, and each converter run took
+about 2.3 times as long as before. A profile of fullscale at tt (10 us, extracted blocks,
+one thread, ngspice's rusage) put 85% of the time in device evaluation and showed
+why the steps were many: each output edge took about 800 steps within 40 ns, many under
+1 ps, as the edge ran through the comparator's threshold stage, vfc_cdc's switch drivers
+and vfc_buf's chain; 40% of the time points were rejected. The ramps between edges ran at
+the 5 ns maximum step. The series resistor of the kit's MIM model was ruled out: a copy
+without it took 14326 accepted points against 14310.
+
+Measured on scratch copies of the extracted decks at tt (transfer at 0.1 and 0.8 V,
+fullscale over 20 us), relative tolerance and maximum step compare as follows:
+
+=====================  ==========  ==========  ==============  ===================
+reltol, maximum step   fullscale   transfer    f at 0.8 V      f at 0.1 V
+=====================  ==========  ==========  ==============  ===================
+1e-4, 5 ns             96.0 s      177.9 s     387.6736 kHz    49.3041 kHz
+1e-4, 20 ns            94.2 s      135.9 s     387.6665 kHz    49.3039 kHz
+3e-4, 20 ns            43.2 s      92.5 s      387.6994 kHz    49.3054 kHz
+1e-3, 5 ns             39.8 s      94.4 s      387.7722 kHz    49.3083 kHz
+1e-3, 20 ns            27.8 s      54.4 s      387.7710 kHz    49.3082 kHz
+=====================  ==========  ==========  ==============  ===================
+
+(The transfer copies ran side by side, six at once, so their times compare with each
+other and not with the fullscale column.) At 1e-3 the periods wander by 0.1 ns from
+one period to the next; at 3e-4 they repeat to 0.01 ns and the frequency moves by
+0.007%. The converter benches now run at reltol 3e-4 and a 20 ns maximum step, still
+with backward Euler, and the model bench runs its forced currents in two groups and its
+eight inputs in four groups side by side, one ngspice thread each. fullscale and psens
+end at 25 us, which holds falling edge 5 down to 200 kHz (the charge-mirror fault runs
+at 217 kHz at ss_cold). `signoff sim signoff/napvfc.toml model --corner tt` took 3.6
+minutes alone, with its intercepts within 0.05 ns and its frequencies within 0.01% of
+the CI run's and a residual of 0.456 ns as before, and transfer at tt gave a linearity
+of 0.1456% FS against 0.1460%.

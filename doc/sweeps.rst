@@ -30,8 +30,10 @@ fits one least-squares line through all 15 points. A residual is the distance of
 point above that line, and the linearity error is the largest residual in % of the
 frequency at 0.8 V.
 
-The three runs took 18 min 41 s of wall time on 2 cores, between 8 and 10.5 min for
-each corner. Every run finished and every point was measured:
+The three runs took 9 min 47 s of wall time with ``-j 3`` on an otherwise idle machine
+(26 min of CPU), at reltol 3e-4 and a 20 ns maximum step, with vfc_vtoi, vfc_cdc and
+vfc_trim extracted and the trim pins low (code 64). Every one of the 45 runs finished
+and every point was measured:
 
 .. list-table:: Frequency (kHz) and residual (% FS), extracted core
    :header-rows: 1
@@ -44,117 +46,117 @@ each corner. Every run finished and every point was measured:
      - ff_hot
      - Residual
    * - 0.10
-     - 48.98
-     - -0.161
-     - 40.90
+     - 49.31
+     - -0.160
+     - 41.28
      - -0.138
-     - 59.36
-     - -0.197
+     - 59.57
+     - -0.196
    * - 0.15
-     - 73.28
+     - 73.77
      - -0.083
-     - 61.22
+     - 61.80
      - -0.072
-     - 88.67
-     - -0.097
+     - 88.98
+     - -0.096
    * - 0.20
-     - 97.51
+     - 98.16
      - -0.024
-     - 81.50
+     - 82.27
      - -0.021
-     - 117.85
+     - 118.26
      - -0.024
    * - 0.25
-     - 121.68
+     - 122.50
      - 0.021
-     - 101.73
+     - 102.69
      - 0.018
-     - 146.93
+     - 147.45
      - 0.029
    * - 0.30
-     - 145.81
-     - 0.054
-     - 121.94
+     - 146.79
+     - 0.053
+     - 123.09
      - 0.046
-     - 175.95
+     - 176.57
      - 0.066
    * - 0.35
-     - 169.89
+     - 171.04
      - 0.075
-     - 142.11
+     - 143.45
      - 0.065
-     - 204.90
-     - 0.090
-   * - 0.40
-     - 193.94
-     - 0.087
-     - 162.26
-     - 0.075
-     - 233.80
-     - 0.102
-   * - 0.45
-     - 217.95
+     - 205.62
      - 0.089
-     - 182.37
-     - 0.077
-     - 262.65
+   * - 0.40
+     - 195.25
+     - 0.086
+     - 163.79
+     - 0.075
+     - 234.62
+     - 0.101
+   * - 0.45
+     - 219.42
+     - 0.089
+     - 184.09
+     - 0.076
+     - 263.58
      - 0.103
    * - 0.50
-     - 241.92
-     - 0.082
-     - 202.47
+     - 243.56
+     - 0.081
+     - 204.38
      - 0.070
-     - 291.45
+     - 292.48
      - 0.094
    * - 0.55
-     - 265.86
+     - 267.66
      - 0.065
-     - 222.53
+     - 224.63
      - 0.056
-     - 320.20
+     - 321.34
      - 0.075
    * - 0.60
-     - 289.77
+     - 291.73
      - 0.041
-     - 242.58
+     - 244.87
      - 0.035
-     - 348.91
-     - 0.047
+     - 350.15
+     - 0.046
    * - 0.65
-     - 313.65
+     - 315.77
      - 0.008
-     - 262.60
-     - 0.007
-     - 377.57
-     - 0.008
+     - 265.08
+     - 0.006
+     - 378.92
+     - 0.009
    * - 0.70
-     - 337.49
+     - 339.78
      - -0.033
-     - 282.60
-     - -0.029
-     - 406.20
+     - 285.27
+     - -0.028
+     - 407.64
      - -0.039
    * - 0.75
-     - 361.30
+     - 363.75
      - -0.082
-     - 302.57
-     - -0.071
-     - 434.77
+     - 305.43
+     - -0.070
+     - 436.32
      - -0.096
    * - 0.80
-     - 385.09
+     - 387.70
      - -0.138
-     - 322.53
+     - 325.58
      - -0.119
-     - 463.31
-     - -0.162
+     - 464.97
+     - -0.160
    * - Linearity (% FS)
      -
-     - 0.161
+     - 0.160
      -
      - 0.138
      -
-     - 0.197
+     - 0.196
 
 The eight inputs shared with the transfer bench give the same frequencies to the last
 printed digit, because the deck runs each input exactly as the transfer bench does. The

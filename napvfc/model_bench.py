@@ -27,34 +27,59 @@ LONG_SPARE = 2.6
 # Largest half-period error of the reversal fit
 RESIDUAL_LIMIT_NS = 1.0
 
+# Points of the forced-current and transfer decks that run side by side, one ngspice
+# thread each. At a 20 ns maximum step the edges, not the ramps, set the step count, so
+# each point costs about the same (18 to 41 s at tt) and each group holds two or three.
+VWC_GROUPS = [(1, 2), (3, FORCED)]
+TRANSFER_GROUPS = [(1, 2), (3, 4), (5, 6), (7, 8)]
+WORKERS = len(TRANSFER_GROUPS) + 1
+
 
 def progress(message):
     print(f"model: {message}", file=sys.stderr, flush=True)
 
 
-def prepare(name, folder, header, netlist, settings=None):
-    """Write run_NAME.sp from bench/model_NAME.spice into the run folder."""
-    return decks.prepare(BENCH / f"model_{name}.spice", folder / f"run_{name}.sp", header,
-                         netlist, settings)
+def prepare(name, folder, header, netlist, settings=None, part=None):
+    """Write run_NAME.sp (run_NAME_PART.sp for a group) from bench/model_NAME.spice."""
+    deck = f"run_{name}.sp" if part is None else f"run_{name}_{part}.sp"
+    return decks.prepare(BENCH / f"model_{name}.spice", folder / deck, header, netlist,
+                         settings)
 
 
 def simulate(deck):
     return decks.simulate(deck, progress)
 
 
-def simulate_long_enough(name, folder, header, netlist, records):
+def simulate_long_enough(name, folder, header, netlist, records, settings=None, part=None):
     """Run a block deck, and once more at a longer spare where a record is short of edges.
 
     The runs are sized for nominal mirrors. A circuit whose ramps are slower, as under a
     planted mirror fault, gets one rerun instead of a failed fit.
     """
-    figures = simulate(prepare(name, folder, header, netlist))
+    settings = settings or {}
+    figures = simulate(prepare(name, folder, header, netlist, settings, part))
     try:
         for record in records:
             half_periods(folder / record)
     except MeasurementError as exc:
         progress(f"{exc}; running model_{name} again at a spare of {LONG_SPARE}")
-        figures = simulate(prepare(name, folder, header, netlist, {"run_spare": LONG_SPARE}))
+        longer = dict(settings, run_spare=LONG_SPARE)
+        figures = simulate(prepare(name, folder, header, netlist, longer, part))
+    return figures
+
+
+def submit_groups(pool, groups, run_group):
+    """Submit one run a group of points; run_group(settings, part, first, last)."""
+    return [pool.submit(run_group, {"first_point": first, "last_point": last}, part,
+                        first, last)
+            for part, (first, last) in enumerate(groups, start=1)]
+
+
+def merged(futures):
+    """The figures of a deck's groups, in one dictionary."""
+    figures = {}
+    for future in futures:
+        figures.update(future.result())
     return figures
 
 
@@ -146,22 +171,28 @@ def fit_codes(folder, results, converter):
 def run(folder, header, netlist, temperature):
     blocks = {name: prepare(name, folder, header, netlist) for name in ("vtoi", "cdc", "noise")}
 
-    # Run the slow loop beside the short block runs, one thread each
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        loop = pool.submit(simulate_long_enough, "vwc", folder, header, netlist,
-                           [f"vwc_{index}.txt" for index in range(1, FORCED + 1)])
+    def vwc_group(settings, part, first, last):
+        records = [f"vwc_{index}.txt" for index in range(first, last + 1)]
+        return simulate_long_enough("vwc", folder, header, netlist, records, settings, part)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        # Run the loop in its groups beside the short block runs
+        loop = submit_groups(pool, VWC_GROUPS, vwc_group)
         results = {name: simulate(blocks[name]) for name in ("vtoi", "cdc", "noise")}
-        results["vwc"] = loop.result()
+        results["vwc"] = merged(loop)
         converter, current, t_up, t_down = fit_blocks(folder, results)
 
         # Run the converter as long as the model says it needs, beside the trim codes
         full_scale_period = 1 / float(converter.frequency(max(INPUTS)))
         progress(f"model full-scale period {full_scale_period * 1e6:.4g} us")
-        deck = prepare("transfer", folder, header, netlist,
-                       {"full_scale_period": full_scale_period})
+
+        def transfer_group(settings, part, first, last):
+            settings = dict(settings, full_scale_period=full_scale_period)
+            return simulate(prepare("transfer", folder, header, netlist, settings, part))
+
         codes = pool.submit(simulate_long_enough, "trim", folder, header, netlist,
                             [f"trim_{index}.txt" for index in range(1, len(TRIM_CODES) + 1)])
-        simulate(deck)
+        merged(submit_groups(pool, TRANSFER_GROUPS, transfer_group))
         results["trim"] = codes.result()
     converter, ceff = fit_codes(folder, results, converter)
     return evaluate(folder, results, (converter, current, t_up, t_down, ceff), temperature)
@@ -260,11 +291,15 @@ def evaluate(folder, results, fitted, temperature):
     ]
 
 
-def check_residual(residual_ns):
-    """Fail when the reversal fit misses a half period by more than the limit."""
-    if not residual_ns <= RESIDUAL_LIMIT_NS:
-        raise MeasurementError(
-            f"the reversal fit misses a half period by {residual_ns:.3g} ns, more than "
+def residual_warning(residual_ns):
+    """A line for the log when the reversal fit misses a half period by more than the limit.
+
+    The figure is printed either way, and row model_reversal_fit fails on it, so that a
+    circuit that breaks the fit still reports its other figures.
+    """
+    if residual_ns <= RESIDUAL_LIMIT_NS:
+        return None
+    return (f"the reversal fit misses a half period by {residual_ns:.3g} ns, more than "
             f"{RESIDUAL_LIMIT_NS:.3g} ns, so its intercepts do not hold over the currents")
 
 
@@ -287,12 +322,10 @@ def main(argv=None):
 
     decks.print_figures(figures)
 
-    # Refuse a reversal fit that does not hold, after printing its figures
-    try:
-        check_residual(dict(figures)["reversal_residual_ns"])
-    except MeasurementError as exc:
-        print(f"error: model: {exc}", file=sys.stderr)
-        return 1
+    # Say so where the reversal fit does not hold; its row judges the figure
+    warning = residual_warning(dict(figures)["reversal_residual_ns"])
+    if warning:
+        print(f"model: {warning}", file=sys.stderr)
     return 0
 
 

@@ -15,6 +15,9 @@ CODES = 128
 CARRY = (63, 64)
 MAX_STEPS = 4
 
+# Runs side by side, one ngspice thread each: the four first codes in one round
+WORKERS = 4
+
 # Run length: release at 2 us, then falling edge 4 with 30% to spare
 RELEASE_S = 2e-6
 EDGES_NEEDED = 4.5
@@ -101,9 +104,9 @@ class Search:
         return f
 
     def measure(self, codes, slowest_hz):
-        """Run the codes not yet run, two at a time, each long enough for slowest_hz."""
+        """Run the codes not yet run, up to four at a time, each long enough for slowest_hz."""
         codes = [code for code in dict.fromkeys(codes) if code not in self.frequencies]
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        with ThreadPoolExecutor(max_workers=max(1, min(WORKERS, len(codes)))) as pool:
             results = list(pool.map(lambda code: self.run(code, run_length(slowest_hz(code))), codes))
         self.frequencies.update(zip(codes, results))
 

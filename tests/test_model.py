@@ -480,12 +480,11 @@ def test_read_figures_refuses_garbled(text):
         decks.read_figures(text)
 
 
-def test_check_residual_at_the_limit():
-    model_bench.check_residual(0.0)
-    model_bench.check_residual(0.99)
+def test_residual_warning_at_the_limit():
+    assert model_bench.residual_warning(0.0) is None
+    assert model_bench.residual_warning(0.99) is None
     for residual in (1.01, 7.1, np.nan):
-        with pytest.raises(MeasurementError, match="reversal fit"):
-            model_bench.check_residual(residual)
+        assert "reversal fit" in model_bench.residual_warning(residual)
 
 
 def test_series_refuses_a_missing_figure():

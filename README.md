@@ -220,16 +220,24 @@ vfc_vtoi. On the schematic the closed-loop margin at 0.1 V reads 3 to 4 degrees 
 the broken-loop one (72.5 against 68.7 at tt, 65.3 against 62.4 at ff_hot), because the
 input pair's gate capacitance feeds vin into the sense node.
 
-The converter benches integrate with backward Euler at a maximum step of 5 ns, because
-ngspice stalls with the kit's PSP models otherwise (see `doc/failures.rst`). The step
-was checked once against second-order gear at a 1 ns maximum step, on fullscale at tt
-run as a scratch bench over 150 us, on the schematic of an earlier commit that differs
-from this one only by estimated wire capacitances:
+The converter benches integrate with backward Euler, because ngspice stalls with the
+kit's PSP models under second-order gear (see `doc/failures.rst`), at a relative
+tolerance of 3e-4 and a maximum step of 20 ns. Backward Euler at 5 ns was checked once
+against second-order gear at a 1 ns maximum step, on fullscale at tt run as a scratch
+bench over 150 us, on the schematic of an earlier commit that differs from this one
+only by estimated wire capacitances; the present setting was then checked against
+backward Euler at 5 ns and reltol 1e-4 on scratch copies of transfer at tt with the
+extracted blocks of this commit (`doc/failures.rst` gives the times):
 
 | vin | Backward Euler, 5 ns | Gear, 1 ns | Difference |
 |---|---|---|---|
 | 0.1 V | 49.069 kHz | 49.068 kHz | 0.002% |
 | 0.8 V | 385.80 kHz | 385.78 kHz | 0.005% |
+
+| vin | reltol 1e-4, 5 ns | reltol 3e-4, 20 ns | Difference |
+|---|---|---|---|
+| 0.1 V | 49.3041 kHz | 49.3054 kHz | 0.003% |
+| 0.8 V | 387.6736 kHz | 387.6996 kHz | 0.007% |
 
 ## Using it
 
