@@ -129,7 +129,7 @@ The corners are tt (3.3 V, 27 C), ss_cold (slow process, 3.0 V, -40 C, slow
 passives) and ff_hot (fast process, 3.6 V, 125 C, fast passives). The minimum and
 maximum are taken over the three corners, unless a mismatch run is named. Figures marked
 extracted come from ``signoff run signoff/napvfc.toml`` in the clean-clone CI run of
-commit da7c367, which simulates vfc_vtoi, vfc_cdc and vfc_trim as extracted from their
+commit b69f188, which simulates vfc_vtoi, vfc_cdc and vfc_trim as extracted from their
 layouts and the other blocks from their netlists, with the trim pins low (code 64).
 Figures marked model come from the model bench of the same run.
 
@@ -147,42 +147,42 @@ Figures marked model come from the model bench of the same run.
      - vin = 0.8 V, code 64
      - 325.6 (ss_cold)
      - 387.7
-     - 464.9 (ff_hot)
+     - 465.0 (ff_hot)
      - kHz
      - extracted
    * - Output frequency
      - vin = 0.1 V, code 64
      - 41.28 (ss_cold)
-     - 49.30
-     - 59.56 (ff_hot)
+     - 49.31
+     - 59.57 (ff_hot)
      - kHz
      - extracted
    * - Output frequency after trim
      - vin = 0.8 V, code found by bench trim
-     - 399.51 (tt)
+     - 399.54 (tt)
      -
-     - 400.17 (ss_cold)
+     - 400.19 (ss_cold)
      - kHz
      - extracted
    * - f(0.8 V) / f(0.1 V)
      -
-     - 7.805 (ff_hot)
+     - 7.806 (ff_hot)
      - 7.863
      - 7.887 (ss_cold)
      -
      - extracted
    * - Linearity error
      - best-fit line through 8 inputs, 0.1 to 0.8 V
-     - 0.126 (ss_cold)
+     - 0.125 (ss_cold)
      - 0.146
-     - 0.178 (ff_hot)
+     - 0.177 (ff_hot)
      - % FS
      - extracted
    * - Linearity error
      - best-fit line through 701 inputs in 1 mV steps
      - 0.151 (ss_cold)
-     - 0.180
-     - 0.234 (ff_hot)
+     - 0.179
+     - 0.233 (ff_hot)
      - % FS
      - model
    * - V-to-I input offset
@@ -217,14 +217,14 @@ Figures marked model come from the model bench of the same run.
      - vin = 0.8 V, fout into 5 pF
      - 206.8 (ss_cold)
      - 215.7
-     - 224.1 (ff_hot)
+     - 224.2 (ff_hot)
      - uA
      - extracted
    * - Supply sensitivity of f
      - vin = 0.8 V, supply stepped by up to ±0.3 V within 3.0 to 3.6 V
-     - 0.111 (ff_hot)
+     - 0.112 (ff_hot)
      - 0.122
-     - 0.147 (ss_cold)
+     - 0.146 (ss_cold)
      - %/V
      - extracted
    * - fout_core high level
@@ -237,8 +237,8 @@ Figures marked model come from the model bench of the same run.
    * - Model against transistors
      - worst of 8 inputs
      -
-     - 0.017
-     - 0.059 (ff_hot)
+     - 0.016
+     - 0.058 (ff_hot)
      - %
      - model
    * - Period jitter, rms, rising to rising
@@ -424,14 +424,14 @@ trim6, so that the pins all low give code 64, at which every figure above is tak
      - 64
      - 127
    * - f at 0.8 V, tt (kHz)
-     - 537.22
-     - 401.70
-     - 399.51
-     - 398.06
-     - 396.26
-     - 390.11
-     - 387.67
-     - 305.78
+     - 537.26
+     - 401.73
+     - 399.54
+     - 398.08
+     - 396.28
+     - 390.14
+     - 387.70
+     - 305.80
 
 These codes are those that bench trim ran at tt (``signoff run signoff/napvfc.toml``,
 extracted). One code moves f by 0.36 to 0.55% near the target and 0.63% at the major
@@ -448,25 +448,25 @@ the 127 units around the carry give it a spread of about 0.9 fF σ, 0.02 of a co
      - ss_cold
      - ff_hot
    * - f at code 0 / code 127, 0.8 V (kHz)
-     - 537.2 / 305.8
-     - 452.0 / 256.4
-     - 642.6 / 367.4
+     - 537.3 / 305.8
+     - 452.1 / 256.4
+     - 642.7 / 367.5
    * - Code found
      - 56
      - 20
      - 101
    * - f at that code (kHz), error against 400 kHz
-     - 399.51, −0.12%
-     - 400.17, +0.04%
-     - 399.86, −0.03%
+     - 399.54, −0.12%
+     - 400.19, +0.05%
+     - 399.90, −0.02%
    * - Gain untrimmed, best-fit line (kHz/V)
      - 483.3
      - 406.1
-     - 578.9
+     - 579.0
    * - Intercept of that line (kHz)
      - 1.54
      - 1.08
-     - 2.50
+     - 2.49
 
 The residual after trim is at most 0.5% by the search's rows, and one code is under 0.6%,
 so the nearest code leaves at most about 0.3%. After trim the gain is about 500 kHz/V
@@ -482,7 +482,7 @@ known inputs where the intercept matters.
 
 A part trimmed at 27 C and 3.3 V drifts with temperature by the tempco of rppd, and
 hardly with supply (``make sweep-trimmed TRIM_CODE=56``: bench trimmed at tt, code 56,
-0.8 V, vfc_vtoi, vfc_cdc and vfc_trim extracted):
+0.8 V, vfc_vtoi, vfc_cdc and vfc_trim extracted, netlists and layouts of commit b69f188):
 
 .. list-table::
    :header-rows: 1
@@ -494,11 +494,11 @@ hardly with supply (``make sweep-trimmed TRIM_CODE=56``: bench trimmed at tt, co
      - 85
      - 125
    * - f (kHz)
-     - 404.07
-     - 401.51
-     - 399.51
-     - 394.55
-     - 390.63
+     - 404.09
+     - 401.53
+     - 399.54
+     - 394.58
+     - 390.66
    * - Change from 27 C (%)
      - +1.14
      - +0.50
@@ -507,7 +507,7 @@ hardly with supply (``make sweep-trimmed TRIM_CODE=56``: bench trimmed at tt, co
      - −2.22
 
 That is −204 ppm/C on average over the range. Over 3.0 to 3.6 V at 27 C the trimmed
-frequency moves from 399.36 to 399.64 kHz, 0.12%/V.
+frequency moves from 399.39 to 399.66 kHz, 0.12%/V.
 
 To trim a part, apply 0.8 V, read the frequency with the counter at gate_sel 2 or more
 (2097 counts at 400 kHz and 50 MHz, 0.05% a count; the shortest gate holds only 131 counts,

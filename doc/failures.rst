@@ -275,4 +275,6 @@ end at 25 us, which holds falling edge 5 down to 200 kHz (the charge-mirror faul
 at 217 kHz at ss_cold). `signoff sim signoff/napvfc.toml model --corner tt` took 3.6
 minutes alone, with its intercepts within 0.05 ns and its frequencies within 0.01% of
 the CI run's and a residual of 0.456 ns as before, and transfer at tt gave a linearity
-of 0.1456% FS against 0.1460%.
+of 0.1456% FS against 0.1460%. The clean-clone CI run of commit b69f188 then took
+1215 s (771 s of rows, 396 s of faults), caught all five faults of the converter, and
+moved no row figure by more than 0.06%.

@@ -160,9 +160,9 @@ and every point was measured:
 
 The eight inputs shared with the transfer bench give the same frequencies to the last
 printed digit, because the deck runs each input exactly as the transfer bench does. The
-linearity error reads higher than the eight-point figure of the sign-off row (0.161
-against 0.146 % FS at tt, 0.138 against 0.126 at ss_cold, 0.197 against 0.179 at
-ff_hot). The residuals follow one smooth bow, highest near 0.45 V, with no point off
+linearity error reads higher than the eight-point figure of the sign-off row in the
+clean-clone CI run of commit b69f188 (0.160 against 0.146 % FS at tt, 0.138 against
+0.125 at ss_cold, 0.196 against 0.177 at ff_hot). The residuals follow one smooth bow, highest near 0.45 V, with no point off
 the curve, and the extra inputs in the middle pull the line up there, so both ends lie
 further below it. Every corner stays well inside the 1.0 % FS limit and the 0.5 % FS
 stretch goal.
@@ -181,8 +181,10 @@ which calls, one after the other::
     signoff sim signoff/napvfc.toml fullscale --corner tt --samples 0 --at vdd=3.0,3.15,3.3,3.45,3.6 -j 2 --out build/sweep_supply
 
 ``--samples 0`` leaves out the duty-cycle row's 30 mismatch samples, so each sweep makes
-five runs, about 4 minutes of wall time on 2 cores. The runs use the typical models
-without mismatch. vdd_core stays at 1.2 V in both sweeps. Each sweep folder's
+five runs, about 2 minutes of wall time on 2 cores. The runs use the typical models
+without mismatch, with vfc_vtoi, vfc_cdc and vfc_trim extracted and the trim pins low
+(code 64), on the netlists and layouts of commit b69f188. vdd_core stays at 1.2 V in
+both sweeps. Each sweep folder's
 ``spec/values.csv`` holds the frequency and supply-current rows, one line for each
 value of the sweep (``tt temp=-40.0``, ``tt vdd=3.0`` and so on).
 
@@ -196,23 +198,23 @@ value of the sweep (``tt temp=-40.0``, ``tt vdd=3.0`` and so on).
      - 85
      - 125
    * - Frequency at 0.8 V (kHz)
-     - 389.46
-     - 387.00
-     - 385.09
-     - 380.32
-     - 376.55
+     - 392.11
+     - 389.63
+     - 387.70
+     - 382.89
+     - 379.10
    * - Duty cycle (%)
-     - 50.08
      - 50.07
      - 50.07
      - 50.07
-     - 50.06
+     - 50.07
+     - 50.07
    * - Supply current (uA)
-     - 217.7
-     - 216.4
-     - 215.6
-     - 214.1
-     - 213.2
+     - 217.9
+     - 216.6
+     - 215.7
+     - 214.2
+     - 213.3
 
 .. list-table:: Supply at 27 C, tt, extracted core
    :header-rows: 1
@@ -224,11 +226,11 @@ value of the sweep (``tt temp=-40.0``, ``tt vdd=3.0`` and so on).
      - 3.45
      - 3.6
    * - Frequency at 0.8 V (kHz)
-     - 384.95
-     - 385.03
-     - 385.09
-     - 385.14
-     - 385.20
+     - 387.55
+     - 387.63
+     - 387.70
+     - 387.77
+     - 387.83
    * - Duty cycle (%)
      - 50.09
      - 50.08
@@ -236,16 +238,18 @@ value of the sweep (``tt temp=-40.0``, ``tt vdd=3.0`` and so on).
      - 50.06
      - 50.05
    * - Supply current (uA)
-     - 211.2
-     - 213.4
-     - 215.6
-     - 217.9
-     - 220.2
+     - 211.3
+     - 213.5
+     - 215.7
+     - 218.0
+     - 220.3
 
-The frequency falls by 3.4 % from -40 to 125 C, and faster when hot: -0.016 %/C between
--40 and 0 C, -0.025 %/C between 85 and 125 C, and a fitted slope of -0.021 %/C. Across the supply range it rises by 0.06 %, a fitted slope of 0.103 %/V,
-which agrees with the supply_sensitivity row (0.104 %/V at tt, from 3.0 and 3.6 V
-alone). fout_core follows fout at every point, and its high level stays at 1.20 V.
+The frequency falls by 3.3 % from -40 to 125 C, and faster when hot: -0.016 %/C between
+-40 and 0 C, -0.024 %/C between 85 and 125 C, and a fitted slope of -0.020 %/C. Across the
+supply range it rises by 0.07 %, a fitted slope of 0.121 %/V, which agrees with the
+supply_sensitivity row (0.122 %/V at tt in the clean-clone CI run of commit b69f188,
+from 3.0 and 3.6 V alone). fout_core follows fout at every point, and its high level
+stays at 1.20 V.
 
 Plots
 -----
@@ -311,7 +315,8 @@ folder. It runs in every sign-off. To run it alone at the three corners, use::
 
 which calls ``signoff sim signoff/napvfc.toml model --corner tt,ss_cold,ff_hot
 --samples 0 -j 3 --out build/sweep_model``. The figures below are from the model bench
-of ``signoff run signoff/napvfc.toml``, with vfc_vtoi and vfc_cdc extracted. The
+of ``signoff run signoff/napvfc.toml`` in the clean-clone CI run of commit b69f188, with
+vfc_vtoi, vfc_cdc and vfc_trim extracted and the trim pins low (code 64). The
 residual is taken from the best-fit line through all 701 points, in % of the frequency
 at 0.8 V. Every corner's fit and sweep completed.
 
@@ -324,25 +329,27 @@ at 0.8 V. Every corner's fit and sweep completed.
      - Worst residual at
      - Largest positive residual
    * - tt
-     - 384.65
-     - 0.229
-     - 0.1 V (−0.229)
-     - 0.100 at 0.421 V
+     - 387.73
+     - 0.179
+     - 0.1 V (−0.179)
+     - 0.077 at 0.426 V
    * - ss_cold
-     - 322.19
-     - 0.198
-     - 0.1 V (−0.198)
-     - 0.089 at 0.427 V
+     - 325.59
+     - 0.151
+     - 0.1 V (−0.151)
+     - 0.067 at 0.434 V
    * - ff_hot
-     - 462.75
-     - 0.292
-     - 0.1 V (−0.292)
-     - 0.119 at 0.401 V
+     - 465.11
+     - 0.233
+     - 0.1 V (−0.233)
+     - 0.092 at 0.398 V
 
-The model reads more bend than the 15-point transistor transfer (0.229 against 0.161
-at tt), because its error against the transistors bows by about ±0.1% over the range.
-The row model_agreement bounds that error at the eight inputs (0.114, 0.106 and
-0.146% at tt, ss_cold and ff_hot).
+The model reads more bend than the 15-point transistor transfer (0.179 against 0.160
+at tt) because of the number of points, not because of its error: at the same eight
+inputs the model reads 0.148% FS against the transistors' 0.146, and the more points
+lie in the middle of the bow, the higher they pull the line and the further below it
+the end at 0.1 V lies. The row model_agreement bounds the model's error at the eight
+inputs (0.016, 0.004 and 0.058% at tt, ss_cold and ff_hot, same run).
 
 Trimmed frequency against temperature and supply
 ------------------------------------------------
@@ -351,7 +358,7 @@ The bench trimmed (the converter at one trim code, 0.8 V input) was run at tt wi
 56, the code that bench trim finds at tt, 27 C and 3.3 V, over temperature at 3.3 V and
 over supply at 27 C, with vfc_vtoi, vfc_cdc and vfc_trim extracted
 (``make sweep-trimmed TRIM_CODE=56``, folders ``build/sweep_trimmed_temperature`` and
-``build/sweep_trimmed_supply``):
+``build/sweep_trimmed_supply``, on the netlists and layouts of commit b69f188):
 
 .. list-table::
    :header-rows: 1
@@ -363,11 +370,11 @@ over supply at 27 C, with vfc_vtoi, vfc_cdc and vfc_trim extracted
      - 85
      - 125
    * - f (kHz)
-     - 404.07
-     - 401.51
-     - 399.51
-     - 394.55
-     - 390.63
+     - 404.09
+     - 401.53
+     - 399.54
+     - 394.58
+     - 390.66
 
 .. list-table::
    :header-rows: 1
@@ -379,11 +386,11 @@ over supply at 27 C, with vfc_vtoi, vfc_cdc and vfc_trim extracted
      - 3.45
      - 3.6
    * - f (kHz)
-     - 399.36
-     - 399.44
-     - 399.51
-     - 399.57
-     - 399.64
+     - 399.39
+     - 399.47
+     - 399.54
+     - 399.60
+     - 399.66
 
 The trim removes the spread of process and passives at test, not the drift: the
 frequency falls by 3.3% from -40 to 125 C, about −204 ppm/C, mostly the temperature

@@ -59,9 +59,12 @@ runs at the crossings of the corners in `doc/crossings.rst`, the longer sweeps i
 ## Results
 
 The main figures come from `signoff run signoff/napvfc.toml` in the clean-clone CI run
-of commit da7c367, whose netlists, layouts and benches are those of this commit (later
-commits changed the documents only). An earlier run on commit b96fc0b, with the same
-netlists and product layouts, gave the same row figures. vfc_vtoi, vfc_cdc and vfc_trim are simulated as extracted from their layouts (Magic,
+of commit b69f188, whose netlists, layouts and benches are those of this commit (later
+commits changed the documents only). Its benches run at reltol 3e-4 and a 20 ns
+maximum step; the run of commit da7c367, on the same netlists and layouts at reltol 1e-4
+and 5 ns, gave frequencies within 0.02%, supply currents within 0.06% and linearity
+errors within 0.001% FS of these; the trim error moved by up to 0.011 points, as it
+follows the frequency at one code, and the reversal residual by up to 0.007 ns. vfc_vtoi, vfc_cdc and vfc_trim are simulated as extracted from their layouts (Magic,
 capacitance only); vfc_bias, vfc_comp_n, vfc_comp_p and vfc_buf have no layout and are
 simulated from their netlists, so the tool's own table writes "met on the schematic"
 for every converter row. Every row of the specification is judged with the trim pins
@@ -72,32 +75,32 @@ The offset and duty rows use 30 fixed-seed mismatch samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Worst before the trim |
 |---|---|---|---|---|---|
-| f(0.8 V) / f(0.1 V) | 7 to 9 | 7.863 | 7.887 | 7.805 | 7.805 at ff_hot |
-| Linearity error (% FS) | at most 1.0 | 0.146 | 0.126 | 0.178 | 0.179 at ff_hot |
-| Frequency at 0.8 V (kHz) | 300 to 500 | 387.7 | 325.6 | 464.9 | 322.5 at ss_cold |
+| f(0.8 V) / f(0.1 V) | 7 to 9 | 7.863 | 7.887 | 7.806 | 7.805 at ff_hot |
+| Linearity error (% FS) | at most 1.0 | 0.146 | 0.125 | 0.177 | 0.179 at ff_hot |
+| Frequency at 0.8 V (kHz) | 300 to 500 | 387.7 | 325.6 | 465.0 | 322.5 at ss_cold |
 | V-to-I offset, 30 samples at 0.1 and 0.8 V (mV) | ±6 | −2.27 to 1.35, σ 0.77 | | | −2.27 to 1.35, σ 0.77 |
 | Duty cycle at 0.8 V, 30 samples (%) | 45 to 55 | 49.76 to 50.46 | | | 49.75 to 50.49 |
 | Phase margin at 0.1 / 0.8 V (deg) | at least 55 | 69.9 / 78.0 | 77.4 / 87.1 | 63.0 / 68.3 | 63.0 at ff_hot, 0.1 V |
 | First full period after release (us) | at most 60 | 30.4 | 36.3 | 25.2 | 36.7 at ss_cold |
 | Supply current at 0.8 V (uA) | at most 300 | 215.7 | | | 215.6 |
-| Supply sensitivity (%/V, stretch) | ±0.5 | 0.122 | 0.147 | 0.111 | 0.137 at ss_cold |
-| Model against transistors, worst of 8 inputs (%) | at most 1 | 0.017 | 0.004 | 0.059 | 0.146 at ff_hot |
+| Supply sensitivity (%/V, stretch) | ±0.5 | 0.122 | 0.146 | 0.112 | 0.137 at ss_cold |
+| Model against transistors, worst of 8 inputs (%) | at most 1 | 0.016 | 0.004 | 0.058 | 0.146 at ff_hot |
 
 fout_core runs at the frequency of fout at
-every corner (387.67, 325.56 and 464.92 kHz) and reaches vdd_core, 1.20, 1.08 and 1.32 V
+every corner (387.70, 325.58 and 464.97 kHz) and reaches vdd_core, 1.20, 1.08 and 1.32 V
 (bench fullscale).
 
 The trim rows and the model's own rows are the project's:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| f at code 0, 0.8 V (kHz) | at least 412 | 537.2 | 452.0 | 642.6 |
-| f at code 127, 0.8 V (kHz) | at most 388 | 305.8 | 256.4 | 367.4 |
+| f at code 0, 0.8 V (kHz) | at least 412 | 537.3 | 452.1 | 642.7 |
+| f at code 127, 0.8 V (kHz) | at most 388 | 305.8 | 256.4 | 367.5 |
 | Trim code found | | 56 | 20 | 101 |
-| Trimmed f against 400 kHz (%) | ±0.5 | −0.122 | +0.042 | −0.035 |
+| Trimmed f against 400 kHz (%) | ±0.5 | −0.115 | +0.048 | −0.024 |
 | Step of f from code 63 to 64 (%) | 0 to 1 | 0.629 | 0.612 | 0.648 |
 | Model frequency at 0.8 V (kHz) | 300 to 500 | 387.7 | 325.6 | 465.1 |
-| Model's reversal fit, largest residual (ns) | at most 1 | 0.456 | 0.247 | 0.189 |
+| Model's reversal fit, largest residual (ns) | at most 1 | 0.456 | 0.240 | 0.187 |
 | Model's 8-point linearity less the transistors' (% FS) | ±0.05 | +0.003 | +0.001 | +0.009 |
 | Model's trim code | | 57 | 21 | 103 |
 
@@ -106,8 +109,8 @@ converter at codes 0, 63, 64 and 127, interpolates the code for 400.0 kHz, runs 
 and its neighbour, and walks on, one code at a time, until two neighbouring codes bracket
 the target. The model's code lies one code from the search's at tt, two at ff_hot, because
 the model takes Ceff as piecewise linear between codes 0, 64 and 127 while each bit that is
-off adds its own lane and switch to vc. The model's 1 mV-step sweep reads 0.180, 0.151 and
-0.234 % FS at tt, ss_cold and ff_hot, and its jitter estimate is 4.53 ns rms rising to
+off adds its own lane and switch to vc. The model's 1 mV-step sweep reads 0.179, 0.151 and
+0.233 % FS at tt, ss_cold and ff_hot, and its jitter estimate is 4.53 ns rms rising to
 rising and 5.40 ns falling to falling at 0.1 V, 0.57 and 0.68 ns at 0.8 V, at tt. The
 datasheet gives the fitted parameters and says how the jitter is estimated.
 
@@ -129,24 +132,24 @@ The transfer at tt, extracted core, from the same run:
 
 | vin (V) | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 | 0.7 | 0.8 |
 |---|---|---|---|---|---|---|---|---|
-| f (kHz) | 49.30 | 98.16 | 146.79 | 195.24 | 243.55 | 291.71 | 339.76 | 387.67 |
-| Residual (kHz) | −0.566 | −0.040 | 0.258 | 0.383 | 0.359 | 0.198 | −0.090 | −0.501 |
+| f (kHz) | 49.31 | 98.16 | 146.79 | 195.25 | 243.56 | 291.73 | 339.78 | 387.70 |
+| Residual (kHz) | −0.565 | −0.040 | 0.257 | 0.382 | 0.357 | 0.199 | −0.090 | −0.500 |
 
 The best-fit line through these points has a gain of 483.3 kHz/V and an intercept of
-1.54 kHz at tt (406.1 kHz/V and 1.08 kHz at ss_cold, 578.9 kHz/V and 2.50 kHz at ff_hot).
+1.54 kHz at tt (406.1 kHz/V and 1.08 kHz at ss_cold, 579.0 kHz/V and 2.49 kHz at ff_hot).
 
-The faults planted in the circuits and the logic are judged by the clean-clone CI runs.
-In the run of commit f096d79, the charge copy of vfc_cdc with two of its four PMOS units
-(charge_mirror_half) gave 217.6 kHz at ss_cold against the 300 kHz limit; a 100 fF
-Miller capacitor (miller_100f) gave a phase margin of 11.6 degrees; the counter's
-synchroniser taken from its first stage (counter_sync_first_stage) failed 10 checks of
-the counter testbench; and the capacitor generator stopped one bit short
-(trim_msb_unit), so that the MSB has no units, gave 474.1 kHz at code 127 at ff_hot
-against 388 kHz. The same charge-copy patch did not move the model's own full-scale
-row there (charge_mirror_half_model), because the model bench's block runs ended short
-of edges under it; the bench now reruns such a deck at a longer length, and in the run
-of commit da7c367 the faulty model reads 217.7 kHz at ss_cold. The circuit faults
-rebuild the layout from the patched netlist or generator first.
+The faults planted in the circuits and the logic are judged by the clean-clone CI run
+of commit b69f188. The charge copy of vfc_cdc with two of its four PMOS units
+(charge_mirror_half) gave 217.7 kHz at ss_cold against the 300 kHz limit, and the model
+bench on the same patch (charge_mirror_half_model) gave a model frequency of 217.7 kHz
+there; a 100 fF Miller capacitor (miller_100f) gave a phase margin of 11.6 degrees; the
+counter's synchroniser taken from its first stage (counter_sync_first_stage) failed 10
+checks of the counter testbench; and the capacitor generator stopped one bit short
+(trim_msb_unit), so that the MSB has no units, gave 474.2 kHz at code 127 at ff_hot
+against 388 kHz. The circuit faults rebuild the layout from the patched netlist or
+generator first. In the earlier clean-clone runs (commits f096d79 and da7c367) the
+model bench under the charge-copy patch stopped without a figure, once short of edges
+and once on its reversal residual; `doc/failures.rst` gives both causes.
 
 ### Drawn blocks
 
@@ -305,30 +308,31 @@ script on all three, runs `signoff run` on every configuration in `signoff/`, an
 ## CPU time
 
 Wall time of each run of a bench in the converter's sign-off, as the clean-clone CI run
-of commit f096d79 made them (eight runs side by side on 8 cores, one ngspice thread each,
-vfc_vtoi, vfc_cdc and vfc_trim extracted), and the number of runs that one
-`signoff run` makes:
+of commit b69f188 made them (about eight runs side by side on 8 cores, one ngspice
+thread each, vfc_vtoi, vfc_cdc and vfc_trim extracted, reltol 3e-4 and a 20 ns maximum
+step), the slowest corner in brackets, and the number of runs that one `signoff run`
+makes:
 
 | Bench | Wall time of one run | Runs in a sign-off |
 |---|---|---|
-| transfer (8 inputs) | 630 s | 3 |
-| fullscale | 145 s | 33 (3 corners, 30 samples) |
-| psens | 301 s | 3 |
-| startup | 90 s | 3 |
+| transfer (8 inputs) | 271 s (304 s) | 3 |
+| fullscale | 56 s (71 s) | 33 (3 corners, 30 samples) |
+| psens | 204 s (242 s) | 3 |
+| startup | 39 s (46 s) | 3 |
 | offset | about 1 s | 60 (30 samples at 0.1 and 0.8 V) |
 | loop | under 1 s for both inputs | 3 corners, both inputs |
-| trim_range | 276 s | 3 |
-| trim | 525 s, two ngspice runs at a time, 6 to 8 codes | 3 |
-| model | 632 s, two ngspice runs at a time | 3 |
-| counter | 30 s | 1 |
-| counter_flow | 72 s | 1 |
+| trim_range | 188 s (218 s) | 3 |
+| trim | 236 s (248 s), up to four ngspice runs at a time, 7 or 8 codes | 3 |
+| model | 171 s (181 s), up to five ngspice runs at a time | 3 |
+| counter | 39 s | 1 |
+| counter_flow | 131 s | 1 |
 
-A converter run takes about 2.3 times as long as before the trim (fullscale 63 s of CPU
-on an idle machine then), because vfc_cdc now holds 35 more transistors and 184 MIM
-units (131 in use, 53 dummies) and vfc_trim 56 transistors, each of them evaluated at
-every step. That CI run took 2582 s of wall time, 1747 s of it for the converter's
-rows and 775 s for its five faults; the block configurations take under a minute each.
-This is over the 30 minutes that CI aims at.
+That CI run took 1215 s of wall time: 771 s for the converter's rows, 396 s for its five
+faults (run side by side; the slowest, charge_mirror_half_model, took 6.6 minutes with
+its layout build), and 48 s for the rest: installation, tests, layouts, rule script and
+the three block configurations. The trim's 91 transistors had made each converter run about 2.3 times as
+long, and the run of commit da7c367 took 4264 s (1771 s of rows, 2426 s of faults) at
+reltol 1e-4 and a 5 ns step; `doc/failures.rst` gives the profile and the change.
 
 ## Caveats
 
