@@ -317,24 +317,24 @@ converter at the eight inputs:
      - 1.0014 / 1.0068
      - vfc_cdc at 0.8 to 12 uA, vc held at 1.5 V
    * - :math:`C_{eff}` at code 64 (pF)
-     - 10.063
+     - 10.062
      - 11.016
      - 9.106
      - vfc_cdc driving vfc_vwc, isink forced at 0.8 to 12 uA
    * - :math:`a_{up}` / :math:`a_{down}` at the 0.8 V current (ns)
      - 19.0 / 20.6
-     - 19.8 / 20.5
+     - 19.7 / 20.5
      - 19.4 / 21.8
      - same
    * - Largest residual of the half-period fit (ns)
      - 0.46
-     - 0.25
+     - 0.24
      - 0.19
      - same
    * - :math:`C_{eff}` line: fixed part (pF) / unit (fF)
-     - 7.245 / 43.71
+     - 7.244 / 43.71
      - 7.919 / 48.07
-     - 6.568 / 39.34
+     - 6.567 / 39.34
      - vfc_cdc driving vfc_vwc at codes 0, 64 and 127
 
 The model takes :math:`C_{eff}` at other codes as piecewise linear through codes 0, 64
