@@ -265,8 +265,9 @@ reltol, maximum step   fullscale   transfer    f at 0.8 V      f at 0.1 V
 1e-3, 20 ns            27.8 s      54.4 s      387.7710 kHz    49.3082 kHz
 =====================  ==========  ==========  ==============  ===================
 
-(The transfer copies ran side by side, six at once, so their times compare with each
-other and not with the fullscale column.) At 1e-3 the periods wander by 0.1 ns from
+(The copies ran side by side: the transfer ones six at once, the fullscale ones five at
+once for the first, second and fourth lines and two at once for the other two, so the
+times compare only roughly, and the transfer column not with the fullscale one.) At 1e-3 the periods wander by 0.1 ns from
 one period to the next; at 3e-4 they repeat to 0.01 ns and the frequency moves by
 0.007%. The converter benches now run at reltol 3e-4 and a 20 ns maximum step, still
 with backward Euler, and the model bench runs its forced currents in two groups and its
@@ -276,5 +277,9 @@ at 217 kHz at ss_cold). `signoff sim signoff/napvfc.toml model --corner tt` took
 minutes alone, with its intercepts within 0.05 ns and its frequencies within 0.01% of
 the CI run's and a residual of 0.456 ns as before, and transfer at tt gave a linearity
 of 0.1456% FS against 0.1460%. The clean-clone CI run of commit b69f188 then took
-1215 s (771 s of rows, 396 s of faults), caught all five faults of the converter, and
-moved no row figure by more than 0.06%.
+1215 s (771 s of rows, 396 s of faults) and caught all five faults of the converter.
+Against the run of commit da7c367 it moved the frequencies by at most 0.02%, the supply
+currents by 0.06%, the linearity errors by 0.001% FS and the supply sensitivity by
+0.002 %/V; the figures that are small differences moved more in proportion, the trim
+error by up to 0.011 points, the model's agreement by 0.0008 points and its reversal
+residual by 0.007 ns.

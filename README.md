@@ -62,9 +62,10 @@ The main figures come from `signoff run signoff/napvfc.toml` in the clean-clone 
 of commit b69f188, whose netlists, layouts and benches are those of this commit (later
 commits changed the documents only). Its benches run at reltol 3e-4 and a 20 ns
 maximum step; the run of commit da7c367, on the same netlists and layouts at reltol 1e-4
-and 5 ns, gave frequencies within 0.02%, supply currents within 0.06% and linearity
-errors within 0.001% FS of these; the trim error moved by up to 0.011 points, as it
-follows the frequency at one code, and the reversal residual by up to 0.007 ns. vfc_vtoi, vfc_cdc and vfc_trim are simulated as extracted from their layouts (Magic,
+and 5 ns, gave frequencies within 0.02%, supply currents within 0.06%, linearity
+errors within 0.001% FS and supply sensitivities within 0.002 %/V of these; the trim
+error moved by up to 0.011 points, as it follows the frequency at one code, the model's
+agreement by 0.0008 points and its reversal residual by up to 0.007 ns. vfc_vtoi, vfc_cdc and vfc_trim are simulated as extracted from their layouts (Magic,
 capacitance only); vfc_bias, vfc_comp_n, vfc_comp_p and vfc_buf have no layout and are
 simulated from their netlists, so the tool's own table writes "met on the schematic"
 for every converter row. Every row of the specification is judged with the trim pins
