@@ -3,10 +3,29 @@
 CONFIG := signoff/napvfc.toml
 PYTHON ?= python3
 
-.PHONY: install test transfer signoff clean netlist layout layout-png crossings
+.PHONY: install install-plots test transfer signoff clean netlist layout layout-png crossings
+
+# Install the dependencies that pyproject.toml lists, with the extras named as arguments.
+# napvfc itself is never installed: it runs from the checkout, so that a second clone on
+# the same machine cannot re-point this one.
+define pip_install
+import subprocess, sys, tomllib
+project = tomllib.load(open("pyproject.toml", "rb"))["project"]
+names = list(project["dependencies"])
+for extra in sys.argv[1:]:
+    names += project["optional-dependencies"][extra]
+print("installing " + " ".join(names), flush=True)
+options = ["--no-cache-dir", "--quiet", "--disable-pip-version-check", "--root-user-action=ignore"]
+sys.exit(subprocess.call([sys.executable, "-m", "pip", "install", *options, *names]))
+endef
+export pip_install
 
 install:
-	$(PYTHON) -m pip install --no-cache-dir --quiet -e ".[test]"
+	$(PYTHON) -c "$$pip_install" test
+
+# matplotlib for the datasheet plots
+install-plots:
+	$(PYTHON) -c "$$pip_install" test plots
 
 test:
 	$(PYTHON) -m pytest -v tests
@@ -15,6 +34,23 @@ test:
 transfer: layout
 	-signoff sim $(CONFIG) transfer --corner tt
 	cat build/signoff/napvfc.sim.transfer/spec/transfer/tt/transfer_table.txt
+
+# Each corner at its own trim code, by default the codes that bench trim found there
+TRANSFER_CORNERS ?= tt ss_cold ff_hot
+TRANSFER_CODE_tt ?= 56
+TRANSFER_CODE_ss_cold ?= 20
+TRANSFER_CODE_ff_hot ?= 101
+
+.PHONY: transfer-trimmed
+
+transfer-trimmed: $(addprefix transfer-trimmed-,$(TRANSFER_CORNERS))
+
+transfer-trimmed-%: layout
+	$(if $(TRANSFER_CODE_$*),,$(error TRANSFER_CODE_$* is not set))
+	-signoff sim $(CONFIG) transfer --corner $* --at code=$(TRANSFER_CODE_$*) \
+		--out build/transfer_trimmed/$*
+	@echo "$* at code $(TRANSFER_CODE_$*)"
+	cat build/transfer_trimmed/$*/spec/transfer/*/transfer_table.txt
 
 signoff:
 	signoff run $(CONFIG)

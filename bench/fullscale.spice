@@ -11,7 +11,7 @@
 Vdd vdd 0 {vdd}
 Vcore vdd_core 0 {vdd_core}
 Vin vin 0 0.8
-Vrst rst_n 0 pulse(0 {vdd} 2u 10n 10n 1 2)
+Vrst rst_n 0 pulse(0 {vdd_core} 2u 10n 10n 1 2)
 
 * 25 us holds falling edge 5 after release, the end of period 4, down to 200 kHz
 .control

@@ -22,7 +22,7 @@
 Vdd vdd 0 {vdd}
 Vcore vdd_core 0 {vdd_core}
 Vin vin 0 0.1
-Vrst rst_n 0 pulse(0 {vdd} 2u 10n 10n 1 2)
+Vrst rst_n 0 pulse(0 {vdd_core} 2u 10n 10n 1 2)
 
 * step the input from 0.1 to 0.8 V
 * each run lasts to falling edge 3 after release (2.5 periods) with 30% of margin

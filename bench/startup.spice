@@ -12,7 +12,7 @@
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Vcore vdd_core 0 pwl(0 0 1u {vdd_core})
 Vin vin 0 0.1
-Vrst rst_n 0 pwl(0 0 5u 0 5.01u {vdd})
+Vrst rst_n 0 pwl(0 0 5u 0 5.01u {vdd_core})
 
 .control
 set num_threads=1

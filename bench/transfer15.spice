@@ -11,7 +11,7 @@
 Vdd vdd 0 {vdd}
 Vcore vdd_core 0 {vdd_core}
 Vin vin 0 0.1
-Vrst rst_n 0 pulse(0 {vdd} 2u 10n 10n 1 2)
+Vrst rst_n 0 pulse(0 {vdd_core} 2u 10n 10n 1 2)
 
 * step the input from 0.1 to 0.8 V in 50 mV steps
 * each run lasts as long as in the transfer bench at the same input

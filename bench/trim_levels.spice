@@ -5,23 +5,27 @@
 
 .include ../netlist/vfc_trim.spice
 
-* supplies ramp up together over 1 us
+* vdd ramps up over 1 us, vdd_core over 1 us from 3 us
 Vdd vdd 0 pwl(0 0 1u {vdd})
-Vcore vdd_core 0 pwl(0 0 1u {vdd_core})
+Vcore vdd_core 0 pwl(0 0 3u 0 4u {vdd_core})
 
-* Trim pins in pattern 1010101 (bit 0 first) through power-up, the complement
-* from 5 us, the pattern again from 10 us, with 10 ns edges at vdd_core levels.
-Vodd odd 0 pwl(0 1 5u 1 5.01u 0 10u 0 10.01u 1)
-Veven even 0 pwl(0 0 5u 0 5.01u 1 10u 1 10.01u 0)
-Btrim0 trim0 0 v = v(odd) * v(vdd_core)
-Btrim1 trim1 0 v = v(even) * v(vdd_core)
-Btrim2 trim2 0 v = v(odd) * v(vdd_core)
-Btrim3 trim3 0 v = v(even) * v(vdd_core)
-Btrim4 trim4 0 v = v(odd) * v(vdd_core)
-Btrim5 trim5 0 v = v(even) * v(vdd_core)
-Btrim6 trim6 0 v = v(odd) * v(vdd_core)
+* Input pins at vdd_core levels with 10 ns edges, in four states: code 63 with
+* rst_n high through power-up, code 64 with rst_n low from 8 us, code 127 with
+* rst_n high from 13 us and code 0 with rst_n low from 18 us. trim0 to trim5
+* and rst_n follow low, trim6 follows six (pin 6 is the inverse of bit 6).
+Vlow low 0 pwl(0 1 8u 1 8.01u 0 13u 0 13.01u 1 18u 1 18.01u 0)
+Vsix six 0 pwl(0 1 8u 1 8.01u 0 18u 0 18.01u 1)
+Btrim0 trim0 0 v = v(low) * v(vdd_core)
+Btrim1 trim1 0 v = v(low) * v(vdd_core)
+Btrim2 trim2 0 v = v(low) * v(vdd_core)
+Btrim3 trim3 0 v = v(low) * v(vdd_core)
+Btrim4 trim4 0 v = v(low) * v(vdd_core)
+Btrim5 trim5 0 v = v(low) * v(vdd_core)
+Btrim6 trim6 0 v = v(six) * v(vdd_core)
+Brst rst_n 0 v = v(low) * v(vdd_core)
 
-Xdut vdd 0 vdd_core trim0 trim1 trim2 trim3 trim4 trim5 trim6 tp0 tp1 tp2 tp3 tp4 tp5 tp6 vfc_trim
+Xdut vdd 0 vdd_core trim0 trim1 trim2 trim3 trim4 trim5 trim6 rst_n
++ tp0 tp1 tp2 tp3 tp4 tp5 tp6 rst_nh vfc_trim
 
 * Load each output with the gates that it drives in vfc_cdc: 3 um of inverter and
 * tie gates plus the on switch (1 to 32 um), about 1.9 fF/um at l = 0.45 um.
@@ -33,106 +37,93 @@ C4 tp4 0 21f
 C5 tp5 0 36f
 C6 tp6 0 66f
 
+* rst_nh drives the 1.5 um reset inverter of vfc_vwc across the macro, taken as
+* 3 fF of gate and 300 um of wire at 0.15 fF/um
+C7 rst_nh 0 48f
+
 .control
 set num_threads=1
-save v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(odd) v(vdd) i(vdd) i(vcore)
-tran 1n 15u 0 5n
+save v(vdd) v(low) v(six) v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(rst_nh) v(xdut.hold) i(vdd) i(vcore)
+tran 1n 23u 0 5n
 
-* settled levels at the end of each state
-meas tran vdd_a find v(vdd) at=4.5u
-meas tran vdd_b find v(vdd) at=9.5u
-meas tran vdd_c find v(vdd) at=14.5u
-meas tran odd_a find v(odd) at=4.5u
-meas tran odd_b find v(odd) at=9.5u
-meas tran odd_c find v(odd) at=14.5u
-meas tran tp0_a find v(tp0) at=4.5u
-meas tran tp1_a find v(tp1) at=4.5u
-meas tran tp2_a find v(tp2) at=4.5u
-meas tran tp3_a find v(tp3) at=4.5u
-meas tran tp4_a find v(tp4) at=4.5u
-meas tran tp5_a find v(tp5) at=4.5u
-meas tran tp6_a find v(tp6) at=4.5u
-meas tran tp0_b find v(tp0) at=9.5u
-meas tran tp1_b find v(tp1) at=9.5u
-meas tran tp2_b find v(tp2) at=9.5u
-meas tran tp3_b find v(tp3) at=9.5u
-meas tran tp4_b find v(tp4) at=9.5u
-meas tran tp5_b find v(tp5) at=9.5u
-meas tran tp6_b find v(tp6) at=9.5u
-meas tran tp0_c find v(tp0) at=14.5u
-meas tran tp1_c find v(tp1) at=14.5u
-meas tran tp2_c find v(tp2) at=14.5u
-meas tran tp3_c find v(tp3) at=14.5u
-meas tran tp4_c find v(tp4) at=14.5u
-meas tran tp5_c find v(tp5) at=14.5u
-meas tran tp6_c find v(tp6) at=14.5u
-
-* idle supply currents over the last 0.5 us of each state
-meas tran idd_a avg i(vdd) from=4u to=4.5u
-meas tran idd_b avg i(vdd) from=9u to=9.5u
-meas tran idd_c avg i(vdd) from=14u to=14.5u
-meas tran icore_a avg i(vcore) from=4u to=4.5u
-meas tran icore_b avg i(vcore) from=9u to=9.5u
-meas tran icore_c avg i(vcore) from=14u to=14.5u
-
-* Check that every measure found its value: a failed one leaves no vector.
+* Preset, 0.5 us before vdd_core comes up: code 64 (tp6 alone high) and rst_nh low
 let found = 0
-if length(tp0_a) + length(tp1_a) + length(tp2_a) + length(tp3_a) + length(tp4_a) + length(tp5_a) + length(tp6_a) = 7
+let errors = vector(8)
+unlet rail out0 out1 out2 out3 out4 out5 out6 reset
+meas tran rail find v(vdd) at=2.5u
+meas tran out0 find v(tp0) at=2.5u
+meas tran out1 find v(tp1) at=2.5u
+meas tran out2 find v(tp2) at=2.5u
+meas tran out3 find v(tp3) at=2.5u
+meas tran out4 find v(tp4) at=2.5u
+meas tran out5 find v(tp5) at=2.5u
+meas tran out6 find v(tp6) at=2.5u
+meas tran reset find v(rst_nh) at=2.5u
+if length(rail) + length(out0) + length(out1) + length(out2) + length(out3) + length(out4) + length(out5) + length(out6) + length(reset) = 9
   let found = found + 1
+  let errors[0] = abs(out0)
+  let errors[1] = abs(out1)
+  let errors[2] = abs(out2)
+  let errors[3] = abs(out3)
+  let errors[4] = abs(out4)
+  let errors[5] = abs(out5)
+  let errors[6] = abs(rail - out6)
+  let errors[7] = abs(reset)
 end
-if length(tp0_b) + length(tp1_b) + length(tp2_b) + length(tp3_b) + length(tp4_b) + length(tp5_b) + length(tp6_b) = 7
-  let found = found + 1
+let level_error = vecmax(errors)
+
+* Each code 0.5 us before the pins change again, with the idle currents over the
+* 0.5 us before that: tp0 to tp5 and rst_nh follow low, tp6 is the inverse of
+* pin 6, and hold sits at vss.
+let hold_worst = 0
+let idle_vdd = 0
+let idle_core = 0
+let errors = vector(9)
+foreach state 1 2 3 4
+  let at = 2.5u + 5u * $state
+  let start = at - 0.5u
+  unlet rail pins pin6 out0 out1 out2 out3 out4 out5 out6 reset held supply core
+  meas tran rail find v(vdd) at=$&at
+  meas tran pins find v(low) at=$&at
+  meas tran pin6 find v(six) at=$&at
+  meas tran out0 find v(tp0) at=$&at
+  meas tran out1 find v(tp1) at=$&at
+  meas tran out2 find v(tp2) at=$&at
+  meas tran out3 find v(tp3) at=$&at
+  meas tran out4 find v(tp4) at=$&at
+  meas tran out5 find v(tp5) at=$&at
+  meas tran out6 find v(tp6) at=$&at
+  meas tran reset find v(rst_nh) at=$&at
+  meas tran held find v(xdut.hold) at=$&at
+  meas tran supply avg i(vdd) from=$&start to=$&at
+  meas tran core avg i(vcore) from=$&start to=$&at
+  if length(rail) + length(pins) + length(pin6) + length(out0) + length(out1) + length(out2) + length(out3) + length(out4) + length(out5) + length(out6) + length(reset) + length(held) + length(supply) + length(core) = 14
+    let found = found + 1
+    let errors[0] = abs(out0 - pins * rail)
+    let errors[1] = abs(out1 - pins * rail)
+    let errors[2] = abs(out2 - pins * rail)
+    let errors[3] = abs(out3 - pins * rail)
+    let errors[4] = abs(out4 - pins * rail)
+    let errors[5] = abs(out5 - pins * rail)
+    let errors[6] = abs(out6 - (1 - pin6) * rail)
+    let errors[7] = abs(reset - pins * rail)
+    let errors[8] = abs(held)
+    let level_error = max(level_error, vecmax(errors))
+    let hold_worst = max(hold_worst, abs(held))
+    let idle_vdd = max(idle_vdd, -supply)
+    let idle_core = max(idle_core, -core)
+  end
 end
-if length(tp0_c) + length(tp1_c) + length(tp2_c) + length(tp3_c) + length(tp4_c) + length(tp5_c) + length(tp6_c) = 7
-  let found = found + 1
-end
-if length(idd_a) + length(idd_b) + length(idd_c) + length(icore_a) + length(icore_b) + length(icore_c) = 6
-  let found = found + 1
-end
-if found < 4
+if found < 5
   echo "trim_levels: a measure found no value"
   quit 1
 end
 
-* Each output against its rail: tp0 to tp5 follow their pin, tp6 is inverted.
-* Pattern 1010101 puts odd on bits 0, 2, 4 and 6 and its complement on 1, 3 and 5.
-let errors = vector(21)
-let errors[0] = abs(tp0_a - odd_a * vdd_a)
-let errors[1] = abs(tp1_a - (1 - odd_a) * vdd_a)
-let errors[2] = abs(tp2_a - odd_a * vdd_a)
-let errors[3] = abs(tp3_a - (1 - odd_a) * vdd_a)
-let errors[4] = abs(tp4_a - odd_a * vdd_a)
-let errors[5] = abs(tp5_a - (1 - odd_a) * vdd_a)
-let errors[6] = abs(tp6_a - (1 - odd_a) * vdd_a)
-let errors[7] = abs(tp0_b - odd_b * vdd_b)
-let errors[8] = abs(tp1_b - (1 - odd_b) * vdd_b)
-let errors[9] = abs(tp2_b - odd_b * vdd_b)
-let errors[10] = abs(tp3_b - (1 - odd_b) * vdd_b)
-let errors[11] = abs(tp4_b - odd_b * vdd_b)
-let errors[12] = abs(tp5_b - (1 - odd_b) * vdd_b)
-let errors[13] = abs(tp6_b - (1 - odd_b) * vdd_b)
-let errors[14] = abs(tp0_c - odd_c * vdd_c)
-let errors[15] = abs(tp1_c - (1 - odd_c) * vdd_c)
-let errors[16] = abs(tp2_c - odd_c * vdd_c)
-let errors[17] = abs(tp3_c - (1 - odd_c) * vdd_c)
-let errors[18] = abs(tp4_c - odd_c * vdd_c)
-let errors[19] = abs(tp5_c - (1 - odd_c) * vdd_c)
-let errors[20] = abs(tp6_c - (1 - odd_c) * vdd_c)
-let level_error_mv = vecmax(errors) * 1000
-
-* idle currents drawn from each supply, worst state
-let idle = vector(3)
-let idle[0] = -idd_a
-let idle[1] = -idd_b
-let idle[2] = -idd_c
-let idle_vdd_na = vecmax(idle) * 1e9
-let idle[0] = -icore_a
-let idle[1] = -icore_b
-let idle[2] = -icore_c
-let idle_core_na = vecmax(idle) * 1e9
-
-print tp0_a tp6_a tp0_b tp6_b
-print level_error_mv idle_vdd_na idle_core_na
+let level_error_mv = level_error * 1000
+let hold_mv = hold_worst * 1000
+let idle_vdd_na = idle_vdd * 1e9
+let idle_core_na = idle_core * 1e9
+print level_error_mv hold_mv idle_vdd_na idle_core_na
 .endc
 
 .end

@@ -12,7 +12,7 @@
 Vdd vdd 0 {vdd}
 Vcore vdd_core 0 {vdd_core}
 Vin vin 0 0.8
-Vrst rst_n 0 pulse(0 {vdd} 2u 10n 10n 1 2)
+Vrst rst_n 0 pulse(0 {vdd_core} 2u 10n 10n 1 2)
 
 * code 0: trim6 high, the rest low, 20 us for falling edge 4 at 380 kHz
 * code 127: trim0 to trim5 high, trim6 low, 30 us for it at 210 kHz

@@ -120,9 +120,12 @@ is taken at 8 uA, where the ramp slope is about 0.8 mV/ns.
      - 14.28 / 14.63
      - 21.26 / 28.39
 
-The extracted figures come from ``make crossings`` at the commit that adds this table
-(vfc_vtoi and vfc_cdc extracted from their layouts with capacitance only, the other
-blocks schematic), and the schematic figures from the second half of the same command.
+The extracted figures come from ``make crossings`` on the netlists and layouts of commit
+e804ce1, before the trim (vfc_vtoi and vfc_cdc extracted from their layouts with
+capacitance only, the other blocks schematic), and the schematic figures from the second
+half of the same command. They are stale: the trim array, the new Cf, vfc_trim, the
+simulator settings and the reset path through vfc_trim came later, and the crossings are
+run again once, on the whole macro.
 
 Every crossing meets the rows that its benches carry, on the schematic and on the
 extracted core. The lowest full scale is 311.97 kHz at ss_hot_wcs, extracted, 4% above

@@ -26,10 +26,12 @@ reversal. fout is high while C0 charges.
                                            ▲ up                        │
     vfc_vwc:  vfc_comp_n (vc vs vh) ─ threshold stage ─┐               │
               vfc_comp_p (vc vs vl) ─ threshold stage ─┴─ select (by up) ─► inverter ─► up
-              rst_n: up forced high, vc precharged to vl
+              rst_nh: up forced high, vc precharged to vl
     vfc_buf:  up ─► fout (vdd), fout_core (vdd_core) ─► vfc_counter
     vfc_bias: ibias ─► bn, bp for every block
     vfc_trim: trim[6:0] (vdd_core) ─► tp[6:0] (vdd) ─► trim switches of vfc_cdc
+              rst_n (vdd_core) ─► rst_nh (vdd) ─► reset of vfc_vwc
+              vdd_core detector: code 64 and reset while vdd_core is absent
 
 Ports
 -----
@@ -62,9 +64,10 @@ Ports
      - 10 uA into the pin
      - bias reference
    * - rst_n
-     - digital input, vdd
+     - digital input, vdd_core
      - active low
-     - power-up reset
+     - reset from the chip's logic, passed to vdd by vfc_trim; read as low while
+       vdd_core is absent (see Power-up and reset)
    * - fout
      - digital output, vdd
      - 0 to 500 kHz

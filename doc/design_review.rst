@@ -395,3 +395,95 @@ fixed before the work started.
      - medium
      - vfc_trim drawn with its own configuration of kind analog
      - ``signoff run signoff/vfc_trim.toml``
+
+Review of the trimmed gain and of the macro plan
+------------------------------------------------
+
+After the trim had landed, the trimmed converter was read again by subject (circuit and
+drawn cells, search and model, the IP as an integrator and a new user meet it), with runs
+of the extracted cells and a fresh clone, and the macro plan was read against the
+specification, the sign-off tool and the kit's technology LEF. The findings below are
+those that the trim repair covers. The numbers are those of the plan's review record.
+The findings on the charge cell's steps and delay compensation, the temperature drift,
+the power-down, the drawn converter, the macro and the read-out are open: of the 66
+findings of the plan's reviews, 33 are open after this work (18, 20 to 24, 29, 33 to 37,
+39 to 42, 44, 45, 48, 49, 51, 53, 54, 56 to 60 and 62 to 66).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - rst_n was a vdd input planned on the logic edge: driven at vdd_core, the reset
+       inverter trips at 1.35 to 1.68 V, so the converter stays in reset with 18 to
+       42 uA of crowbar current
+     - high
+     - rst_n is a vdd_core input through an eighth level shifter in vfc_trim, whose
+       output rst_nh drives vfc_vwc; every bench that instantiates napvfc drives rst_n
+       at vdd_core
+     - bench sequencing, rows sequencing_start_vdd_first and
+       sequencing_start_core_first at every corner; row trim_levels of vfc_trim
+       covers rst_nh
+   * - 43
+     - vdd up with vdd_core absent: both pull-downs of each trim latch are off, qb floats
+       near 1.7 V, each output inverter conducts about 40 uA and the code reads 0
+       (537.3 kHz and 495 uA at tt)
+     - high
+     - one detector of vdd_core on vdd with a single load under 0.5 uA holds every
+       latch at code 64 and reset through a preset NMOS until vdd_core is up
+     - rows sequencing_current, sequencing_edges and sequencing_code at every corner;
+       the fault trim_no_detector; row trim_ratio of vfc_trim covers the detector
+   * - 46
+     - the datasheet's trim claim (500 kHz/V within 0.13%) holds only at each corner's
+       own temperature and at 0.8 V, and gives no bound
+     - medium
+     - the datasheet calls it a full-scale trim and gives the gain and intercept after
+       trim, the bound as half the largest step near the target, the procedure and
+       the drift after a trim at 27 C
+     - datasheet, section Trim
+   * - 47
+     - the trim and model benches start four and five ngspice runs inside a sign-off that
+       already fills the cores
+     - medium
+     - the trim search runs its codes in one ngspice process a corner, stepped by
+       alterparam and reset, and the model bench runs its decks one at a time
+     - bench trim and bench model; the CPU times in the README
+   * - 49
+     - the crossing table and the datasheet's extremes came from netlists before the
+       trim
+     - medium
+     - open: the crossings are run again once, on the macro; until then every crossing
+       figure names the commit and the netlists that it came from
+     - doc/crossings.rst and the datasheet name the commit
+   * - 50
+     - make install made an editable install into the system Python, so a second
+       clone's install re-pointed the first
+     - low
+     - make install installs the dependencies alone, and the package runs from the
+       checkout it sits in
+     - two clones side by side, each importing its own package
+   * - 52
+     - the error budget's noise and delay figures no longer matched the measurements
+     - low
+     - the noise section follows the period-jitter formula, and a column beside each
+       linearity term gives the figure measured or modelled at ff_hot
+     - the error budget
+   * - 55
+     - an always-on keeper breaks the 1000 nA idle row, and a reset that never releases
+       passes rows on current, edges and levels
+     - medium-high
+     - no keepers; the detector's single load; a row on the first full period after
+       release in both orders; idle rows at codes 0, 63, 64 and 127
+     - rows sequencing_start_vdd_first and sequencing_start_core_first; rows
+       trim_idle_vdd and trim_idle_core of vfc_trim
+   * - 61
+     - vfc_trim fell between the work orders and would be drawn a third time or never to
+       an outline
+     - medium
+     - the floorplan is written with the trim repair, and vfc_trim is drawn to it
+     - the floorplan document; the outline test of vfc_trim's GDS

@@ -283,3 +283,45 @@ currents by 0.06%, the linearity errors by 0.001% FS and the supply sensitivity 
 0.002 %/V; the figures that are small differences moved more in proportion, the trim
 error by up to 0.011 points, the model's agreement by 0.0008 points and its reversal
 residual by 0.007 ns.
+
+Trim latches undefined without vdd_core
+---------------------------------------
+With vdd up and vdd_core at 0, which is the usual order when vdd_core comes from the
+chip's own regulator, both pull-downs of every vfc_trim latch were off. qb floated
+near 1.7 V, each output inverter conducted about 40 uA and the code read 0. Bench
+sequencing on the schematic of commit e2d7b5f at tt (vdd first, vdd_core held at 0 for
+100 us, 0.8 V input) drew 478 uA with every trim output near 0.1 V, against 300 uA. No
+row ran that order, because every bench ramped both supplies together.
+
+The cause was a latch whose only defined states come from the vdd_core side. vfc_trim
+now has a detector of vdd_core on vdd: an NMOS gated by vdd_core against a load of four
+long PMOS in series (0.25 uA at tt), whose output hold stays high while vdd_core is
+absent and drives a preset NMOS on every latch. The presets put the latches at code 64
+and the reset latch at reset, and turn off once vdd_core is up. Keepers on each latch
+were not used, because a keeper conducts whenever its latch holds the other state and
+would break the 1000 nA idle row. The sequencing bench now runs both orders at every
+corner, and the fault trim_no_detector removes the detector.
+
+Reset input at the wrong supply
+-------------------------------
+rst_n drove vfc_vwc's reset inverter directly, so it was a vdd-level input, while the
+reset comes from the chip's logic on vdd_core. The same sequencing run on commit
+e2d7b5f, with rst_n driven at vdd_core levels, never released the converter: no fout
+edge in either order after rst_n rose to 1.2 V, and 248 uA of supply current at tt. rst_n
+now passes an eighth level shifter in vfc_trim, whose output rst_nh drives vfc_vwc and
+reads as reset while vdd_core is absent. Every bench that instantiates napvfc drives
+rst_n at vdd_core levels; benches of vfc_vwc alone still drive its vdd-level reset.
+
+Metal no-fill layers hid the wiring from extraction
+---------------------------------------------------
+vfc_trim was first drawn with the kit's no-fill layers (datatype 23) of every layer over
+its whole outline. LVS then failed, because Magic reads the Activ and GatPoly no-fill
+shapes as obstructions and erased the gates under them. With those two pulled back,
+Magic still read the metal no-fill shapes of Metal1 to Metal4 as obstructions and
+extracted 42.1 fF of wiring instead of 318.2 fF (Metal1 alone gave 228 fF, Metal3 alone
+171 fF, Metal4 alone 272 fF), a silent loss that no check would have flagged. The cell
+now keeps metal fill out with NoMetFiller (160/0), which both of the kit's metal filler
+macros honour and which leaves the extraction unchanged, carries datatype 23 only on
+Metal5, TopMetal1 and TopMetal2, where it has no wiring, and keeps Activ and GatPoly
+no-fill 1.1 um away from active, poly and contacts, where no filler places a tile
+anyway. It extracts 317.6 fF. The other cells take the same scheme when they are drawn.

@@ -368,7 +368,7 @@ def main(argv=None):
         import matplotlib
         matplotlib.use("Agg")
     except ImportError:
-        print("error: matplotlib is not installed (python3 -m pip install -e '.[plots]')", file=sys.stderr)
+        print("error: matplotlib is not installed (make install-plots)", file=sys.stderr)
         return 1
 
     try:

@@ -255,7 +255,7 @@ Plots
 -----
 
 ``doc/plots.py`` draws the datasheet plots as PNGs in ``doc/``. It needs matplotlib,
-which you can install with ``python3 -m pip install -e ".[plots]"``. Run it with::
+which `make install-plots` installs. Run it with::
 
     make plots
 

@@ -11,8 +11,9 @@ import numpy as np
 
 from napvfc.errors import MeasurementError
 from napvfc.linearity import best_fit_line, end_ratio, linearity_error, residuals
-from napvfc.waveform import (average_current, duty_cycle, edges, edges_after, frequency,
-                             high_level, period_window, release_time, time_average)
+from napvfc.waveform import (MIN_SWING, average_current, crossings, duty_cycle, edges,
+                             edges_after, frequency, high_level, period_window, release_time,
+                             time_average)
 from napvfc.wrdata import read_wrdata
 
 FOUT = "v(fout)"
@@ -21,6 +22,18 @@ RESET_N = "v(rst_n)"
 SUPPLY_CURRENT = "i(vdd)"
 SUPPLY = "v(vdd)"
 INPUT = "v(vin)"
+CORE = "v(vdd_core)"
+CORE_CURRENT = "i(vcore)"
+TRIM_OUTPUTS = [f"v(xdut.tp{bit})" for bit in range(7)]
+
+# Sequencing: trim outputs at code 63, a supply taken as up at 99% of its end
+# value and as absent below 1%, and the least time that a supply is held absent
+CODE63_HIGH = [True] * 6 + [False]
+SUPPLY_UP = 0.99
+SUPPLY_ABSENT = 0.01
+MIN_ABSENT_S = 50e-6
+SETTLE_S = 10e-6
+CODE_CHECK_S = 2e-6
 
 TRANSFER_POINTS = {"transfer": 8, "transfer15": 15}
 TRANSFER_FILE = re.compile(r"transfer_(\d+)\.txt")
@@ -74,6 +87,68 @@ def measure_startup(folder):
     _, stop = period_window(falling, 1, 1)
 
     return [("first_period_us", (stop - release) * 1e6)]
+
+
+def supply_times(time, values, name):
+    """First times at which a ramped supply leaves zero and reaches its end value."""
+    end = float(np.max(values))
+    if end < MIN_SWING:
+        raise MeasurementError(f"{name} never rises ({end:.3g} V)")
+    leaves = np.flatnonzero(values > SUPPLY_ABSENT * end)
+    reaches = np.flatnonzero(values >= SUPPLY_UP * end)
+    return float(time[leaves[0]]), float(time[reaches[0]])
+
+
+def code_errors(table, at):
+    """Trim outputs on the wrong side of half vdd at time at, against code 63."""
+    half = np.interp(at, table["time"], table[SUPPLY]) / 2
+    levels = [np.interp(at, table["time"], table[column]) for column in TRIM_OUTPUTS]
+    return sum((level > half) != high for level, high in zip(levels, CODE63_HIGH))
+
+
+def measure_sequencing(folder):
+    columns = [FOUT, RESET_N, SUPPLY, CORE, SUPPLY_CURRENT, CORE_CURRENT] + TRIM_OUTPUTS
+    figures, errors = [], 0
+    for order in ("vdd_first", "core_first"):
+        table = read_run("sequencing", folder / f"sequencing_{order}.txt", columns)
+        time = table["time"]
+        vdd_leaves, vdd_up = supply_times(time, table[SUPPLY], "vdd")
+        core_leaves, core_up = supply_times(time, table[CORE], "vdd_core")
+
+        # Hold vdd up with vdd_core absent, or the reverse
+        if order == "vdd_first":
+            start, stop = vdd_up, core_leaves
+        else:
+            start, stop = core_up, vdd_leaves
+        if stop - start < MIN_ABSENT_S:
+            raise MeasurementError(
+                f"sequencing_{order}.txt holds one supply alone for {(stop - start) * 1e6:.3g} us, "
+                f"less than {MIN_ABSENT_S * 1e6:.3g} us")
+
+        # Supply current and fout edges while vdd_core is absent
+        if order == "vdd_first":
+            total = table[SUPPLY_CURRENT] + table[CORE_CURRENT]
+            current = average_current(time, total, start + SETTLE_S, stop)
+            threshold = float(np.max(table[SUPPLY])) / 2
+            inside = (time >= start) & (time <= stop)
+            count = sum(crossings(time[inside], table[FOUT][inside], threshold, direction).size
+                        for direction in ("rising", "falling"))
+            figures += [("absent_current_ua", current * 1e6), ("absent_edges", count)]
+        else:
+            current = average_current(time, table[CORE_CURRENT], start + SETTLE_S, stop)
+            figures.append(("core_alone_current_ua", current * 1e6))
+
+        # Check the code with both supplies up, before release
+        falling, release = falling_after_release(table)
+        if release < max(vdd_up, core_up) + CODE_CHECK_S:
+            raise MeasurementError(f"sequencing_{order}.txt releases rst_n before both supplies are up")
+        errors += code_errors(table, release - CODE_CHECK_S)
+
+        # Take the end of the first full period after release
+        _, end = period_window(falling, 1, 1)
+        figures.append((f"first_period_{order}_us", (end - release) * 1e6))
+
+    return figures + [("code_errors", errors)]
 
 
 def transfer_files(folder, points):
@@ -164,6 +239,7 @@ def measure_trimmed(folder):
 BENCHES = {
     "fullscale": measure_fullscale,
     "psens": measure_psens,
+    "sequencing": measure_sequencing,
     "startup": measure_startup,
     "transfer": measure_transfer,
     "transfer15": partial(measure_transfer, bench="transfer15"),

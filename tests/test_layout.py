@@ -1,11 +1,19 @@
-"""Layout script tests: matched rows as written, plain rows under a fault"""
+"""Layout script tests: matched rows as written, plain rows under a fault, the trim cell's outline and pins"""
 
 import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
+import klayout.db as db
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+
+import floorplan  # noqa: E402
+
 CELLS = "vfc_vtoi,vfc_cdc"
 NOTE = "layout: note:"
 
@@ -36,7 +44,7 @@ def notes(done):
 
 def test_product_build_prints_no_note(tmp_path):
     project = copy_project(tmp_path)
-    done = build(project)
+    done = build(project, CELLS + ",vfc_trim")
     assert done.returncode == 0
     assert notes(done) == []
     for cell in CELLS.split(","):
@@ -72,3 +80,61 @@ def test_charge_mirror_fault_draws_plain_rows(tmp_path):
     found = notes(done)
     assert len(found) == 1 and "PMOS mirror rows are not common-centroid" in found[0]
     assert (project / "build" / "gds" / "vfc_cdc.gds").stat().st_size > 0
+
+
+def test_trim_fault_draws_without_the_detector(tmp_path):
+    project = copy_project(tmp_path)
+    patch = project / "tests" / "faults" / "trim_no_detector.patch"
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=project, check=True, timeout=60)
+
+    done = build(project, "vfc_trim")
+    assert done.returncode == 0
+    found = notes(done)
+    assert len(found) == 1 and "vfc_trim has no vdd_core detector" in found[0]
+    assert (project / "build" / "gds" / "vfc_trim.gds").stat().st_size > 0
+
+
+def pins_of(path):
+    """Each labelled pin box of the top cell, as (net, box in um)."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    pins = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.datatype != 25:
+            continue
+        boxes = [shape.dbbox() for shape in top.shapes(layout.layer(info.layer, 2)).each()]
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                point = db.DPoint(shape.dtext.x, shape.dtext.y)
+                pins.extend((shape.dtext.string, box) for box in boxes if box.contains(point))
+    return top.dbbox(), pins
+
+
+def test_trim_cell_fills_its_outline_with_pins_in_edge_order(tmp_path):
+    project = copy_project(tmp_path)
+    done = build(project, "vfc_trim")
+    assert done.returncode == 0
+    outline, pins = pins_of(project / "build" / "gds" / "vfc_trim.gds")
+    width, height = floorplan.outline("vfc_trim")
+    print(f"vfc_trim: bounding box {outline}, {len(pins)} pins")
+    assert (outline.left, outline.bottom, outline.right, outline.top) == pytest.approx((0, 0, width, height))
+
+    # Check the rails, then the signal pins edge by edge
+    found = {"south": [], "north": [], "east": [], "west": []}
+    for net, box in pins:
+        assert min(box.width(), box.height()) >= 0.5 and max(box.width(), box.height()) >= 1.0, net
+        if net in ("vdd", "vss"):
+            assert box.width() == pytest.approx(width) and box.height() >= 1.0
+            assert (box.top if net == "vdd" else box.bottom) == pytest.approx(height if net == "vdd" else 0)
+            continue
+        sides = {"south": box.bottom == pytest.approx(0), "north": box.top == pytest.approx(height),
+                 "west": box.left == pytest.approx(0), "east": box.right == pytest.approx(width)}
+        assert sum(sides.values()) == 1, f"{net} at {box}"
+        edge = next(side for side, touches in sides.items() if touches)
+        found[edge].append(((box.center().x if edge in ("south", "north") else box.center().y), net))
+    for edge in found:
+        names = [net for _, net in sorted(found[edge])]
+        print(f"vfc_trim: {edge} edge {' '.join(names)}")
+        assert names == floorplan.EDGES["vfc_trim"].get(edge, [])

@@ -59,7 +59,8 @@ def edit_column(path, column, change):
 
 # Figures of the synthetic cases
 
-@pytest.mark.parametrize("bench", ["fullscale", "startup", "transfer", "transfer15", "psens", "trim_range", "trimmed"])
+@pytest.mark.parametrize("bench", ["fullscale", "startup", "transfer", "transfer15", "psens", "trim_range",
+                                   "trimmed", "sequencing"])
 def test_bench_figures(tmp_path, bench):
     folder = copy_case(tmp_path, bench)
     result = run(bench, folder)
@@ -241,3 +242,76 @@ def test_trim_range_keeps_codes_apart(tmp_path):
     measured = figures(run("trim_range", folder).stdout)
     assert measured["f_code0_khz"] == pytest.approx(305.188, rel=1e-5)
     assert measured["f_code127_khz"] == pytest.approx(535.714, rel=1e-5)
+
+
+# Power-up sequencing
+
+def edit_rows(path, change):
+    """Rewrite a case file's rows through change(header, rows)."""
+    lines = path.read_text().splitlines()
+    header = lines[1].split()
+    rows = np.array([line.split() for line in lines[2:]], dtype=float)
+    rows = change(header, rows)
+    body = ["".join(f"{value: .8e} " for value in row) for row in rows]
+    path.write_text("\n".join(lines[:2] + body) + "\n")
+
+
+def test_sequencing_counts_a_pulse_while_core_is_absent(tmp_path):
+    # Pull fout low from 40 to 41 us, while vdd is up and vdd_core absent
+    def glitch(header, rows):
+        time = rows[:, 0]
+        extra = np.array([39.99e-6, 40.0e-6, 41.0e-6, 41.01e-6])
+        grid = np.union1d(time, extra)
+        new = np.column_stack([np.interp(grid, time, rows[:, index]) for index in range(rows.shape[1])])
+        fout = header.index("v(fout)")
+        new[(grid >= 40.0e-6) & (grid <= 41.0e-6), fout] = 0.0
+        return new
+
+    folder = copy_case(tmp_path, "sequencing")
+    edit_rows(folder / "sequencing_vdd_first.txt", glitch)
+    measured = figures(run("sequencing", folder).stdout)
+    assert measured["absent_edges"] == 2
+
+
+@pytest.mark.parametrize("order", ["vdd_first", "core_first"])
+def test_sequencing_counts_a_wrong_bit_in_either_order(tmp_path, order):
+    # Hold tp6 high, the preset level, after vdd_core is up
+    folder = copy_case(tmp_path, "sequencing")
+    edit_column(folder / f"sequencing_{order}.txt", "v(xdut.tp6)", lambda values: np.maximum(values, 3.3))
+    measured = figures(run("sequencing", folder).stdout)
+    assert measured["code_errors"] == 1
+
+
+def test_sequencing_swapped_orders_fail(tmp_path):
+    # Swap the two records: vdd_core then comes up first in the vdd-first record
+    folder = copy_case(tmp_path, "sequencing")
+    first, second = folder / "sequencing_vdd_first.txt", folder / "sequencing_core_first.txt"
+    text_first, text_second = first.read_text(), second.read_text()
+    first.write_text(text_second)
+    second.write_text(text_first)
+    assert_fails(run("sequencing", folder), "sequencing_vdd_first.txt holds one supply alone")
+
+
+def test_sequencing_without_absence_fails(tmp_path):
+    # Ramp vdd_core with vdd, so that no supply is ever alone
+    folder = copy_case(tmp_path, "sequencing")
+    path = folder / "sequencing_vdd_first.txt"
+    lines = path.read_text().splitlines()
+    header = lines[1].split()
+    edit_rows(path, lambda head, rows: np.column_stack(
+        [rows[:, :head.index("v(vdd_core)")], rows[:, head.index("v(vdd)")] * 1.2 / 3.3,
+         rows[:, head.index("v(vdd_core)") + 1:]]))
+    assert header == lines[1].split()
+    assert_fails(run("sequencing", folder), "holds one supply alone")
+
+
+def test_sequencing_reset_never_released_fails(tmp_path):
+    folder = copy_case(tmp_path, "sequencing")
+    edit_column(folder / "sequencing_core_first.txt", "v(rst_n)", lambda values: np.zeros_like(values))
+    assert_fails(run("sequencing", folder), "rst_n swings")
+
+
+def test_sequencing_missing_order_fails(tmp_path):
+    folder = copy_case(tmp_path, "sequencing")
+    (folder / "sequencing_core_first.txt").unlink()
+    assert_fails(run("sequencing", folder), "sequencing_core_first.txt")

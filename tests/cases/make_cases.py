@@ -252,6 +252,61 @@ def make_trimmed():
     write_expected(folder, {"f_khz": 3 / (falls[4] - falls[1]) / 1e3})
 
 
+def ramp(start, duration, level):
+    return [(start, LOW), (start + duration, level)]
+
+
+def make_sequencing():
+    folder = HERE / "sequencing"
+    folder.mkdir(exist_ok=True)
+
+    # Each order: the first supply at 1 us, the second at 100 us, release at 115 us.
+    # The trim outputs read code 64 until vdd_core is up and code 63 after it, so
+    # a code check taken at the wrong time counts every bit.
+    core_level = 1.2
+    release = 115.0 * US
+    orders = {
+        "vdd_first": {"vdd": 1.0 * US, "core": 100.0 * US, "first_fall": 1.3 * US,
+                      "period": 2.50 * US, "vdd_current": 210e-6, "core_current": 0.4e-6},
+        "core_first": {"vdd": 100.0 * US, "core": 1.0 * US, "first_fall": 1.1 * US,
+                       "period": 2.62 * US, "vdd_current": 0.0, "core_current": 0.3e-6},
+    }
+    figures = {}
+    for order, case in orders.items():
+        vdd = ramp(case["vdd"], 10.0 * US, HIGH)
+        core = ramp(case["core"], 5.0 * US, core_level)
+        period = case["period"]
+        highs_pairs, falls = converter_edges(release, release + case["first_fall"],
+                                             np.full(3, period), np.full(4, period / 2))
+        stop = falls[-1] + 1.0 * US
+
+        # fout follows vdd in reset, then runs
+        fout = ramp(case["vdd"], 10.0 * US, HIGH) + pulses(highs_pairs)[2:]
+        rst = [(release - RAMP / 2, LOW), (release + RAMP / 2, core_level)]
+        code_time = case["core"] + 5.0 * US
+        grid = time_grid(stop, vdd, core, fout, rst, [(code_time, 0.0)])
+        v_vdd = sample(vdd, grid, LOW)
+        up = (grid >= code_time).astype(float)
+        columns = {"time": grid, "v(fout)": sample(fout, grid, LOW),
+                   "v(rst_n)": sample(rst, grid, LOW), "v(vdd)": v_vdd,
+                   "v(vdd_core)": sample(core, grid, LOW),
+                   "i(vdd)": np.full(grid.size, -case["vdd_current"]),
+                   "i(vcore)": np.full(grid.size, -case["core_current"])}
+        for bit in range(6):
+            columns[f"v(xdut.tp{bit})"] = v_vdd * up
+        columns["v(xdut.tp6)"] = v_vdd * (1 - up)
+        write_wrdata(folder / f"sequencing_{order}.txt", columns)
+
+        if order == "vdd_first":
+            figures["absent_current_ua"] = (case["vdd_current"] + case["core_current"]) / US
+            figures["absent_edges"] = 0
+        else:
+            figures["core_alone_current_ua"] = case["core_current"] / US
+        figures[f"first_period_{order}_us"] = (falls[1] - release) / US
+    figures["code_errors"] = 0
+    write_expected(folder, figures)
+
+
 if __name__ == "__main__":
     make_fullscale()
     make_startup()
@@ -260,3 +315,4 @@ if __name__ == "__main__":
     make_psens()
     make_trim_range()
     make_trimmed()
+    make_sequencing()

@@ -17,10 +17,12 @@ converter runs from 3.0 to 3.6 V on sg13_hv devices over -40 to 125 C, with VH, 
                                         ▲ up                         │
  vfc_vwc:  vfc_comp_n (vc vs vh) ─ threshold stage ─┐                │
            vfc_comp_p (vc vs vl) ─ threshold stage ─┴─ select (by up) ─► inverter ─► up
-           rst_n: up forced high, vc precharged to vl ◄──────────────┘
+           rst_nh: up forced high, vc precharged to vl ◄──────────────┘
  vfc_buf:  up ─► fout (vdd), fout_core (vdd_core)
  vfc_bias: ibias ─► bn, bp for every block
  vfc_trim: trim[6:0] (vdd_core) ─► tp[6:0] (vdd) ─► trim switches of vfc_cdc
+           rst_n (vdd_core) ─► rst_nh (vdd) ─► reset of vfc_vwc
+           vdd_core detector: code 64 and reset while vdd_core is absent
 ```
 
 The timing capacitor is a fixed part Cf of about 6.8 pF and seven binary-weighted
@@ -51,7 +53,7 @@ runs at the crossings of the corners in `doc/crossings.rst`, the longer sweeps i
 | vin | analog input | 0.1 to 0.8 V | sense voltage, gate input only |
 | vh, vl | analog input | 2.0 V, 1.0 V | window thresholds; vl precharges C0 during reset |
 | ibias | current input | 10 uA into the pin | bias reference |
-| rst_n | digital input, vdd | active low | power-up reset |
+| rst_n | digital input, vdd_core | active low | reset; held low for at least 1 us, and taken as low while vdd_core is absent |
 | fout | digital output, vdd | 0 to 500 kHz | square wave, high while C0 charges, up to 5 pF load |
 | fout_core | digital output, vdd_core | same | level-shifted copy for the counter |
 | trim0 to trim6 | digital inputs, vdd_core | static | gain trim, code = pins XOR 64; all low gives code 64 |
@@ -199,11 +201,14 @@ labelled on metal in the top cell. `make layout-png` draws these pictures.
 loop, comp_delay, vwc_delay, fullscale and startup were run once outside CI at four
 crossings of the corners (ff at 3.0 V and 125 C with bcs passives; ss at -40 C with bcs
 passives; ff at 125 C with wcs passives; ss at 3.0 V and 125 C with wcs passives), on
-the schematic and on the extracted core, with `make crossings`. Every row met there;
-`doc/crossings.rst` has the table. The extremes, extracted: 311.97 kHz at 0.8 V at the
-slow-hot crossing and 477.94 kHz at ss_cold_bcs, a phase margin of 62.7 degrees at
-ff_hot_low, a first period of 37.8 us and a loop delay of 13.1 ns at 8 uA at the
-slow-hot crossing.
+the schematic and on the extracted core, with `make crossings`, on the netlists and
+layouts of commit e804ce1, before the trim. Every row met there; `doc/crossings.rst` has
+the table. The extremes, extracted: 311.97 kHz at 0.8 V at the slow-hot crossing and
+477.94 kHz at ss_cold_bcs, a phase margin of 62.7 degrees at ff_hot_low, a first period
+of 37.8 us and a loop delay of 13.1 ns at 8 uA at the slow-hot crossing. The trim's
+reach was run at ss_hot_wcs and ff_cold_bcs on commit 774b838's netlists and layouts
+(code 64 at 314.88 and 481.10 kHz, codes 14 and 110 found). These figures predate the
+reset path through vfc_trim and are run again once, on the whole macro.
 
 ### Block figures
 
@@ -252,7 +257,10 @@ plots), and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF
 `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is on the open
 list in `signoff/pending`.
 
-Install the measurement package and run the tests:
+`make install` installs the Python packages that `pyproject.toml` lists (NumPy, KLayout's
+Python module and pytest), and not napvfc itself. The package runs from the checkout that
+it sits in, so start its scripts from the project's root (`python3 -m napvfc.measure`), as
+signoff does. Install them and run the tests:
 
     make install
     make test
@@ -267,6 +275,14 @@ Draw the layouts into `build/gds/` and, after a layout change, redraw the pictur
 Simulate the converter at typical and print its transfer table:
 
     make transfer
+
+Simulate the converter at each corner at its own trim code and print each transfer table,
+into `build/transfer_trimmed/`. The defaults are the codes that bench trim found in the
+clean-clone CI run of commit b69f188 (56 at tt, 20 at ss_cold, 101 at ff_hot). Set
+`TRANSFER_CORNERS` and `TRANSFER_CODE_<corner>` to run others:
+
+    make transfer-trimmed
+    make transfer-trimmed TRANSFER_CORNERS=tt TRANSFER_CODE_tt=57
 
 Run the sign-off of the converter, as CI does (`signoff run` on signoff/vfc_vtoi.toml,
 signoff/vfc_cdc.toml and signoff/vfc_trim.toml signs off the drawn blocks):
@@ -299,7 +315,7 @@ trim found at tt:
 Redraw the datasheet's curves from a sign-off run's folder (by default
 `build/signoff/napvfc`) and the sweep folders:
 
-    python3 -m pip install -e ".[plots]"
+    make install-plots
     make plots
 
 `.ci/run` installs what it uses, runs `make test`, draws the layouts, runs the rule
