@@ -12,8 +12,7 @@
 .param full_scale_period=2.6u
 .csparam period_fs = {full_scale_period}
 
-* inputs first_point to last_point of the eight, 0.1 V apart; the model bench runs
-* them in groups side by side
+* inputs first_point to last_point of the eight, 0.1 V apart
 .param first_point=1
 .param last_point=8
 .csparam first = {first_point}

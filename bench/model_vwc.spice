@@ -13,8 +13,7 @@
 
 .param iset=1u
 
-* forced currents first_point to last_point of the five; the model bench runs them
-* in groups side by side
+* forced currents first_point to last_point of the five
 .param first_point=1
 .param last_point=5
 .csparam first = {first_point}

@@ -6,8 +6,10 @@
 .param vdd=3.3 vdd_core=1.2
 .options method=gear maxord=1 reltol=3e-4
 
-* trim code and run length, which the trim bench sets
+* trim code and run length
 * Pin k carries bit k of the code, pin 6 inverted, so that all-low pins give code 64.
+* The trim search loads this deck without its .control block, and for each code
+* sends alterparam code, reset, the alter lines of the pins and tran through a pipe.
 .param code=64
 .param stop_time=30u
 .csparam run_stop = {stop_time}
@@ -25,7 +27,7 @@
 Vdd vdd 0 {vdd}
 Vcore vdd_core 0 {vdd_core}
 Vin vin 0 0.8
-Vrst rst_n 0 pulse(0 {vdd} 2u 10n 10n 1 2)
+Vrst rst_n 0 pulse(0 {vdd_core} 2u 10n 10n 1 2)
 
 .control
 set num_threads=1

@@ -17,7 +17,8 @@ INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
 PARAM = re.compile(r"^\s*\.param\s+(.*)$", re.IGNORECASE)
 FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 SPICE_ERROR = re.compile(
-    r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|redefinition of \.subckt",
+    r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|redefinition of \.subckt"
+    r"|no such command",
     re.IGNORECASE | re.MULTILINE)
 
 
@@ -86,16 +87,34 @@ def expand(path, cells, params, seen=(), settings=None):
     return lines
 
 
-def prepare(source, deck, header, netlist, settings=None):
+def without_control(lines):
+    """A deck's lines without its .control blocks."""
+    kept, inside = [], False
+    for line in lines:
+        keyword = line.strip().lower()
+        if keyword == ".control":
+            inside = True
+        elif keyword == ".endc":
+            inside = False
+        elif not inside:
+            kept.append(line)
+    return kept
+
+
+def prepare(source, deck, header, netlist, settings=None, control=True):
     """Write deck from the bench source on the corner's header and netlist.
 
     settings gives new values to .param lines of the source that set one name.
+    control=False leaves out the .control blocks, for a deck driven through a pipe.
     """
     netlist_text = netlist.read_text()
     cells = set(subcircuits(netlist_text))
     params = header_params(header.read_text())
     title = source.read_text().splitlines()[0]
-    body_text = "\n".join(expand(source, cells, params, settings=settings)[1:])
+    body = expand(source, cells, params, settings=settings)[1:]
+    if not control:
+        body = without_control(body)
+    body_text = "\n".join(body)
 
     # Refuse a deck that defines a subcircuit twice
     names = subcircuits(netlist_text) + subcircuits(body_text)
@@ -116,13 +135,20 @@ def simulate(deck, progress=None):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise MeasurementError(f"{deck.name}: ngspice exited with {result.returncode} (see {log})")
-    problem = SPICE_ERROR.search(text)
-    if problem:
-        line = text[text.rfind("\n", 0, problem.start()) + 1:text.find("\n", problem.end())]
-        raise MeasurementError(f"{deck.name}: {line.strip()} (see {log})")
+    check_output(text, deck.name, log)
     if progress:
         progress(f"{deck.name} done")
     return read_figures(text, deck.name)
+
+
+def check_output(text, name, log):
+    """Refuse ngspice output that holds an error."""
+    problem = SPICE_ERROR.search(text)
+    if problem:
+        start = text.rfind("\n", 0, problem.start()) + 1
+        end = text.find("\n", problem.end())
+        line = text[start:end if end >= 0 else len(text)]
+        raise MeasurementError(f"{name}: {line.strip()} (see {log})")
 
 
 def read_figures(text, name="log"):

@@ -4,7 +4,6 @@ import argparse
 import json
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -27,59 +26,36 @@ LONG_SPARE = 2.6
 # Largest half-period error of the reversal fit
 RESIDUAL_LIMIT_NS = 1.0
 
-# Points of the forced-current and transfer decks that run side by side, one ngspice
-# thread each. At a 20 ns maximum step the edges, not the ramps, set the step count, so
-# each point costs about the same (18 to 41 s at tt) and each group holds two or three.
-VWC_GROUPS = [(1, 2), (3, FORCED)]
-TRANSFER_GROUPS = [(1, 2), (3, 4), (5, 6), (7, 8)]
-WORKERS = len(TRANSFER_GROUPS) + 1
-
 
 def progress(message):
     print(f"model: {message}", file=sys.stderr, flush=True)
 
 
-def prepare(name, folder, header, netlist, settings=None, part=None):
-    """Write run_NAME.sp (run_NAME_PART.sp for a group) from bench/model_NAME.spice."""
-    deck = f"run_{name}.sp" if part is None else f"run_{name}_{part}.sp"
-    return decks.prepare(BENCH / f"model_{name}.spice", folder / deck, header, netlist,
-                         settings)
+def prepare(name, folder, header, netlist, settings=None):
+    """Write run_NAME.sp from bench/model_NAME.spice."""
+    return decks.prepare(BENCH / f"model_{name}.spice", folder / f"run_{name}.sp", header,
+                         netlist, settings)
 
 
 def simulate(deck):
     return decks.simulate(deck, progress)
 
 
-def simulate_long_enough(name, folder, header, netlist, records, settings=None, part=None):
+def simulate_long_enough(name, folder, header, netlist, records, settings=None):
     """Run a block deck, and once more at a longer spare where a record is short of edges.
 
     The runs are sized for nominal mirrors. A circuit whose ramps are slower, as under a
     planted mirror fault, gets one rerun instead of a failed fit.
     """
     settings = settings or {}
-    figures = simulate(prepare(name, folder, header, netlist, settings, part))
+    figures = simulate(prepare(name, folder, header, netlist, settings))
     try:
         for record in records:
             half_periods(folder / record)
     except MeasurementError as exc:
         progress(f"{exc}; running model_{name} again at a spare of {LONG_SPARE}")
         longer = dict(settings, run_spare=LONG_SPARE)
-        figures = simulate(prepare(name, folder, header, netlist, longer, part))
-    return figures
-
-
-def submit_groups(pool, groups, run_group):
-    """Submit one run a group of points; run_group(settings, part, first, last)."""
-    return [pool.submit(run_group, {"first_point": first, "last_point": last}, part,
-                        first, last)
-            for part, (first, last) in enumerate(groups, start=1)]
-
-
-def merged(futures):
-    """The figures of a deck's groups, in one dictionary."""
-    figures = {}
-    for future in futures:
-        figures.update(future.result())
+        figures = simulate(prepare(name, folder, header, netlist, longer))
     return figures
 
 
@@ -169,31 +145,21 @@ def fit_codes(folder, results, converter):
 
 
 def run(folder, header, netlist, temperature):
-    blocks = {name: prepare(name, folder, header, netlist) for name in ("vtoi", "cdc", "noise")}
+    # Run the block decks one after another
+    results = {name: simulate(prepare(name, folder, header, netlist))
+               for name in ("vtoi", "cdc", "noise")}
+    results["vwc"] = simulate_long_enough(
+        "vwc", folder, header, netlist, [f"vwc_{index}.txt" for index in range(1, FORCED + 1)])
+    converter, current, t_up, t_down = fit_blocks(folder, results)
 
-    def vwc_group(settings, part, first, last):
-        records = [f"vwc_{index}.txt" for index in range(first, last + 1)]
-        return simulate_long_enough("vwc", folder, header, netlist, records, settings, part)
+    # Run the converter as long as the model says it needs
+    full_scale_period = 1 / float(converter.frequency(max(INPUTS)))
+    progress(f"model full-scale period {full_scale_period * 1e6:.4g} us")
+    simulate(prepare("transfer", folder, header, netlist, {"full_scale_period": full_scale_period}))
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        # Run the loop in its groups beside the short block runs
-        loop = submit_groups(pool, VWC_GROUPS, vwc_group)
-        results = {name: simulate(blocks[name]) for name in ("vtoi", "cdc", "noise")}
-        results["vwc"] = merged(loop)
-        converter, current, t_up, t_down = fit_blocks(folder, results)
-
-        # Run the converter as long as the model says it needs, beside the trim codes
-        full_scale_period = 1 / float(converter.frequency(max(INPUTS)))
-        progress(f"model full-scale period {full_scale_period * 1e6:.4g} us")
-
-        def transfer_group(settings, part, first, last):
-            settings = dict(settings, full_scale_period=full_scale_period)
-            return simulate(prepare("transfer", folder, header, netlist, settings, part))
-
-        codes = pool.submit(simulate_long_enough, "trim", folder, header, netlist,
-                            [f"trim_{index}.txt" for index in range(1, len(TRIM_CODES) + 1)])
-        merged(submit_groups(pool, TRANSFER_GROUPS, transfer_group))
-        results["trim"] = codes.result()
+    # Run the trim codes
+    records = [f"trim_{index}.txt" for index in range(1, len(TRIM_CODES) + 1)]
+    results["trim"] = simulate_long_enough("trim", folder, header, netlist, records)
     converter, ceff = fit_codes(folder, results, converter)
     return evaluate(folder, results, (converter, current, t_up, t_down, ceff), temperature)
 

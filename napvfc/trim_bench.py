@@ -1,10 +1,11 @@
 """Trim search bench"""
 
 import argparse
+import re
+import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
-from napvfc.decks import BENCH, prepare, print_figures, signoff_files, simulate
+from napvfc.decks import BENCH, check_output, prepare, print_figures, read_figures, signoff_files
 from napvfc.errors import MeasurementError
 from napvfc.measure import falling_after_release
 from napvfc.waveform import frequency
@@ -14,9 +15,13 @@ TARGET_HZ = 400e3
 CODES = 128
 CARRY = (63, 64)
 MAX_STEPS = 4
+PINS = 7
+RECORD = ("v(fout)", "v(rst_n)")
 
-# Runs side by side, one ngspice thread each: the four first codes in one round
-WORKERS = 4
+# Line that ends each answer, and the prompt, which is cut off so that an error
+# printed after it is still found
+MARK = "trim_bench_ready"
+PROMPT = re.compile(r"^ngspice \d+ -> ")
 
 # Run length: release at 2 us, then falling edge 4 with 30% to spare
 RELEASE_S = 2e-6
@@ -85,30 +90,115 @@ def carry_step(frequencies):
     return (low - high) / high * 100
 
 
+def code_commands(code, stop, record):
+    """Commands that run one code and write its record.
+
+    alterparam and reset give the deck's pin levels for the code. The trim sources
+    of the harness are constants, which alterparam does not reach, so each is set
+    by alter after the reset. The reset keeps the mismatch draw of the run.
+    """
+    return [
+        f"alterparam code = {check_code(code)}",
+        "reset",
+        f"save {' '.join(RECORD)}",
+        *(f"alter vtrim{pin} dc = $&level{pin}" for pin in range(PINS)),
+        f"tran 2n {stop:.6g} 0 20n",
+        f"wrdata {record} {' '.join(RECORD)}",
+        "echo code = $&trim_code",
+    ]
+
+
+def read_answer(stream, mark, log, name):
+    """What ngspice printed up to the mark, refused on an error or an early end."""
+    lines = []
+    while True:
+        line = stream.readline()
+        if not line:
+            check_output("".join(lines), name, log.name)
+            raise MeasurementError(f"{name}: ngspice ended before it answered (see {log.name})")
+        log.write(line)
+        if line.strip() == mark:
+            break
+        lines.append(PROMPT.sub("", line))
+    text = "".join(lines)
+    check_output(text, name, log.name)
+    return text
+
+
+class Ngspice:
+    """One ngspice in pipe mode, driven a batch of commands at a time."""
+
+    def __init__(self, deck):
+        self.name = deck.name
+        self.log = deck.with_suffix(".log").open("w")
+        self.batches = 0
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", deck.name], cwd=deck.parent, text=True, errors="replace",
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+
+    def send(self, commands):
+        """Run the commands and return what ngspice printed for them."""
+        self.batches += 1
+        mark = f"{MARK} {self.batches}"
+        try:
+            self.process.stdin.write("".join(f"{line}\n" for line in [*commands, f"echo {mark}"]))
+            self.process.stdin.flush()
+        except OSError:
+            raise MeasurementError(
+                f"{self.name}: the pipe to ngspice is lost (see {self.log.name})") from None
+        return read_answer(self.process.stdout, mark, self.log, self.name)
+
+    def close(self):
+        """Quit ngspice, and refuse a failed exit."""
+        self.log.write(self.process.communicate("quit\n")[0])
+        self.log.close()
+        if self.process.returncode != 0:
+            raise MeasurementError(f"{self.name}: ngspice exited with {self.process.returncode}")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        if kind is None:
+            self.close()
+            return
+        self.process.kill()
+        self.log.write(self.process.communicate()[0])
+        self.log.close()
+
+
 class Search:
-    def __init__(self, folder, header, netlist):
-        self.folder, self.header, self.netlist = folder, header, netlist
+    def __init__(self, spice, folder):
+        self.spice, self.folder = spice, folder
         self.frequencies = {}
 
     def run(self, code, stop):
         """Frequency at 0.8 V input over periods 2 to 4 after release."""
-        folder = self.folder / f"code_{code:03d}"
-        folder.mkdir(exist_ok=True)
-        settings = {"code": check_code(code), "stop_time": stop}
-        deck = prepare(BENCH / "trim.spice", folder / "trim.sp", self.header, self.netlist, settings)
-        simulate(deck, progress)
-        table = read_wrdata(folder / "trim.txt", ["v(fout)", "v(rst_n)"])
+        record = self.folder / f"code_{code:03d}.txt"
+        record.unlink(missing_ok=True)
+        answer = self.spice.send(code_commands(code, stop, record.name))
+
+        # Check that ngspice ran this code, to the end
+        printed = read_figures(answer, self.spice.name).get("code")
+        if printed != code:
+            raise MeasurementError(
+                f"{self.spice.name}: code {code} was asked for, ngspice reports {printed}")
+        table = read_wrdata(record, RECORD)
+        end = table["time"][-1]
+        if end < stop * (1 - 1e-4):
+            raise MeasurementError(
+                f"{record.name} ends at {end * 1e6:.4g} us, short of {stop * 1e6:.4g} us")
+
         falling, _ = falling_after_release(table)
         f = frequency(falling, 2, 4)
         progress(f"code {code}: {f / 1e3:.3f} kHz")
         return f
 
     def measure(self, codes, slowest_hz):
-        """Run the codes not yet run, up to four at a time, each long enough for slowest_hz."""
-        codes = [code for code in dict.fromkeys(codes) if code not in self.frequencies]
-        with ThreadPoolExecutor(max_workers=max(1, min(WORKERS, len(codes)))) as pool:
-            results = list(pool.map(lambda code: self.run(code, run_length(slowest_hz(code))), codes))
-        self.frequencies.update(zip(codes, results))
+        """Run the codes not yet run, one after another, each long enough for slowest_hz."""
+        for code in dict.fromkeys(codes):
+            if code not in self.frequencies:
+                self.frequencies[code] = self.run(code, run_length(slowest_hz(code)))
 
 
 def run_length(slowest_hz):
@@ -131,8 +221,14 @@ def next_step(frequencies, target=TARGET_HZ):
 
 
 def run(folder, header, netlist):
-    search = Search(folder, header, netlist)
+    deck = prepare(BENCH / "trim.spice", folder / "trim_search.sp", header, netlist,
+                   control=False)
+    with Ngspice(deck) as spice:
+        spice.send(["set num_threads=1", "set wr_singlescale", "set wr_vecnames"])
+        return find_code(Search(spice, folder))
 
+
+def find_code(search):
     # Bracket the target with the end codes and the major carry
     search.measure(list(FIRST_CODES), FIRST_CODES.get)
     first = dict(search.frequencies)

@@ -12,6 +12,8 @@ import pytest
 from napvfc import decks, model, model_bench
 from napvfc.errors import MeasurementError
 
+ROOT = Path(__file__).resolve().parent.parent
+
 PF = 1e-12
 FF = 1e-15
 NS = 1e-9
@@ -605,11 +607,74 @@ def test_expand_sets_a_named_parameter(tmp_path):
 def test_bench_refuses_to_run_outside_signoff():
     environment = {key: value for key, value in os.environ.items()
                    if not key.startswith("SIGNOFF_")}
+    environment["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT), environment.get("PYTHONPATH")]))
     result = subprocess.run([sys.executable, "-m", "napvfc.model_bench"], env=environment,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 1
     assert result.stdout == ""
     assert "error: model: SIGNOFF_DIR is not set" in result.stderr
+
+
+def stub_files(folder):
+    """A corner header and a netlist that lists every cell, for preparing the model decks."""
+    cells = ["vfc_bias", "vfc_vtoi", "vfc_cdc", "vfc_trim", "vfc_comp_n", "vfc_comp_p", "vfc_buf"]
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} a\n.ends {cell}\n" for cell in cells))
+    header = folder / "header.spice"
+    header.write_text(".param vdd=3.3\n.param vdd_core=1.2\n")
+    return header, netlist
+
+
+def test_run_takes_the_decks_one_at_a_time(tmp_path, monkeypatch):
+    header, netlist = stub_files(tmp_path)
+    order = []
+
+    def simulate(deck):
+        order.append(deck.name)
+        return {}
+
+    class Converter:
+        def frequency(self, vin, code=None):
+            return 400e3
+
+    monkeypatch.setattr(model_bench, "simulate", simulate)
+    monkeypatch.setattr(model_bench, "half_periods", lambda path: (1 * US, 1 * US))
+    monkeypatch.setattr(model_bench, "fit_blocks", lambda folder, results: (Converter(), 0, 0, 0))
+    monkeypatch.setattr(model_bench, "fit_codes", lambda folder, results, converter: (converter, {}))
+    monkeypatch.setattr(model_bench, "evaluate", lambda *arguments: [("error_pct", 0.0)])
+    assert model_bench.run(tmp_path, header, netlist, 27.0) == [("error_pct", 0.0)]
+    print(f"decks in order: {', '.join(order)}")
+    assert order == ["run_vtoi.sp", "run_cdc.sp", "run_noise.sp", "run_vwc.sp", "run_transfer.sp",
+                     "run_trim.sp"]
+
+    # Each deck runs all its points, and the converter as long as the model says
+    transfer = (tmp_path / "run_transfer.sp").read_text().splitlines()
+    assert ".param full_scale_period=2.5e-06" in transfer
+    assert ".param first_point=1" in transfer and ".param last_point=8" in transfer
+    loop = (tmp_path / "run_vwc.sp").read_text().splitlines()
+    assert ".param first_point=1" in loop and ".param last_point=5" in loop
+
+
+def test_short_record_reruns_the_deck_at_the_longer_spare(tmp_path, monkeypatch):
+    header, netlist = stub_files(tmp_path)
+    spares = []
+
+    def simulate(deck):
+        spares.append(next(line for line in deck.read_text().splitlines()
+                           if line.startswith(".param run_spare")))
+        return {"code_1": 0.0}
+
+    def half_periods(path):
+        if len(spares) == 1:
+            raise MeasurementError(f"{path.name}: up falls 2 times after release, 3 needed")
+        return 1 * US, 1 * US
+
+    monkeypatch.setattr(model_bench, "simulate", simulate)
+    monkeypatch.setattr(model_bench, "half_periods", half_periods)
+    figures = model_bench.simulate_long_enough("trim", tmp_path, header, netlist, ["trim_1.txt"])
+    print(f"runs: {spares}")
+    assert spares == [".param run_spare=1.3", ".param run_spare=2.6"]
+    assert figures == {"code_1": 0.0}
 
 
 def test_fit_reversal_recovers_a_log_term():
