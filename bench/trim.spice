@@ -7,20 +7,13 @@
 .options method=gear maxord=1 reltol=3e-4
 
 * trim code and run length
-* Pin k carries bit k of the code, pin 6 inverted, so that all-low pins give code 64.
 * The trim search loads this deck without its .control block, and for each code
 * sends alterparam code, reset, the alter lines of the pins and tran through a pipe.
 .param code=64
 .param stop_time=30u
 .csparam run_stop = {stop_time}
 .csparam trim_code = {code}
-.csparam level0 = {vdd_core * (floor(code / 1) - 2 * floor(code / 2))}
-.csparam level1 = {vdd_core * (floor(code / 2) - 2 * floor(code / 4))}
-.csparam level2 = {vdd_core * (floor(code / 4) - 2 * floor(code / 8))}
-.csparam level3 = {vdd_core * (floor(code / 8) - 2 * floor(code / 16))}
-.csparam level4 = {vdd_core * (floor(code / 16) - 2 * floor(code / 32))}
-.csparam level5 = {vdd_core * (floor(code / 32) - 2 * floor(code / 64))}
-.csparam level6 = {vdd_core * (1 - floor(code / 64) + 2 * floor(code / 128))}
+.include trim_pins.spice
 
 .include harness.spice
 

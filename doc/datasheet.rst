@@ -125,6 +125,81 @@ Operating conditions
      - 50 MHz
      -
 
+Power-up and reset
+------------------
+
+rst_n and the trim pins come from the chip's logic on vdd_core, and vfc_trim shifts them
+to vdd. While vdd_core is absent, a detector in vfc_trim holds every trim latch at code 64
+and holds the converter in reset, so vdd and vdd_core may come up in either order. Once
+vdd_core is up, the latches take the code on the pins within a few nanoseconds. Release
+rst_n after both supplies are up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rst_n
+     - Value
+     - Source
+   * - Polarity
+     - low holds the converter in reset: up high, fout high, C0 precharged to vl
+     -
+   * - Level that releases reset (rising)
+     - 0.61 V at tt, 0.65 V at ff_hot, 0.71 V at ss_cold (0.65 of vdd_core), 0.66 V at
+       sf_cold
+     - bench trim_threshold, extracted vfc_trim
+   * - Level that asserts reset (falling)
+     - 0.59 V at tt, 0.65 V at ff_hot, 0.53 V at ss_cold, 0.56 V at sf_cold (0.49 of
+       vdd_core at the lowest)
+     - bench trim_threshold, extracted vfc_trim
+   * - Minimum low time
+     - 1 us
+     - see below
+
+A 200 ns low pulse on rst_n in the middle of a ramp brought vc back to its reset level
+at tt, ss_cold and ff_hot (scratch runs of the schematic, 0.8 V input, reset from vc at
+1.23 to 1.97 V), so 1 us leaves a margin of five. After release the converter starts
+with a charge ramp from vl.
+
+The bench sequencing ramps one supply, holds the other at 0 for 100 us, then ramps it,
+with the trim pins at code 63 (every bit differs from the preset code 64), vin at
+0.8 V, and rst_n released 10 us after both supplies are up. It runs both orders:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Supply current, vdd up and vdd_core absent (uA)
+     - 217.2
+     - 209.5
+     - 223.7
+   * - fout edges, vdd up and vdd_core absent
+     - 0
+     - 0
+     - 0
+   * - Current from vdd_core, vdd_core up and vdd absent (nA)
+     - 0.13
+     - 0.01
+     - 29
+   * - Trim outputs at the wrong level once both supplies are up, both orders
+     - 0
+     - 0
+     - 0
+   * - First full period after release, vdd first / vdd_core first (us)
+     - 3.82 / 3.82
+     - 4.55 / 4.55
+     - 3.18 / 3.18
+
+These come from ``signoff sim signoff/napvfc.toml sequencing`` at the three corners, with
+vfc_vtoi, vfc_cdc and vfc_trim extracted and the other blocks from their netlists. The
+current while vdd_core is absent is the converter held in reset, which still biases its
+blocks; the detector's own load draws 0.25 uA of it at tt. Before the detector, the same
+bench on the schematic of commit e2d7b5f drew 478 uA at tt with vdd_core absent, with
+every trim output near 0.1 V, and the converter never left reset once rst_n rose to
+1.2 V.
+
 Electrical characteristics
 --------------------------
 

@@ -37,7 +37,7 @@ bench, with a least-squares line and full scale taken as the largest frequency. 
 column at ff_hot, the corner with the largest bend, gives what each term contributes
 now. It comes from one run of the model bench at ff_hot on the schematic
 (``signoff sim signoff/napvfc.toml model --corner ff_hot --samples 0 --schematic``, on the
-netlists of commit b69f188 with rst_n taken through vfc_trim). Its fitted parameters were
+netlists of commit eab2a28). Its fitted parameters were
 evaluated with ``napvfc/model.py`` one term at a time, with the other terms held flat
 (R0 at its value at 0.45 V, Kc and Kd at their values at 8 uA, no intercepts). Each cell
 gives the term's own linearity error and its residual at 0.1 V, where the whole error

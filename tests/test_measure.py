@@ -46,15 +46,24 @@ def assert_fails(result, message):
     assert len(errors) == 1 and message in errors[0], result.stderr
 
 
-def edit_column(path, column, change):
-    """Rewrite one column of a case file through change(values)."""
+def edit_rows(path, change):
+    """Rewrite a case file's rows through change(header, rows), which returns the new rows."""
     lines = path.read_text().splitlines()
     header = lines[1].split()
     rows = np.array([line.split() for line in lines[2:]], dtype=float)
-    index = header.index(column)
-    rows[:, index] = change(rows[:, index])
+    rows = change(header, rows)
     body = ["".join(f"{value: .8e} " for value in row) for row in rows]
     path.write_text("\n".join(lines[:2] + body) + "\n")
+
+
+def edit_column(path, column, change):
+    """Rewrite one column of a case file through change(values)."""
+    def change_column(header, rows):
+        index = header.index(column)
+        rows[:, index] = change(rows[:, index])
+        return rows
+
+    edit_rows(path, change_column)
 
 
 # Figures of the synthetic cases
@@ -246,16 +255,6 @@ def test_trim_range_keeps_codes_apart(tmp_path):
 
 # Power-up sequencing
 
-def edit_rows(path, change):
-    """Rewrite a case file's rows through change(header, rows)."""
-    lines = path.read_text().splitlines()
-    header = lines[1].split()
-    rows = np.array([line.split() for line in lines[2:]], dtype=float)
-    rows = change(header, rows)
-    body = ["".join(f"{value: .8e} " for value in row) for row in rows]
-    path.write_text("\n".join(lines[:2] + body) + "\n")
-
-
 def test_sequencing_counts_a_pulse_while_core_is_absent(tmp_path):
     # Pull fout low from 40 to 41 us, while vdd is up and vdd_core absent
     def glitch(header, rows):
@@ -294,14 +293,12 @@ def test_sequencing_swapped_orders_fail(tmp_path):
 
 def test_sequencing_without_absence_fails(tmp_path):
     # Ramp vdd_core with vdd, so that no supply is ever alone
+    def together(header, rows):
+        rows[:, header.index("v(vdd_core)")] = rows[:, header.index("v(vdd)")] * 1.2 / 3.3
+        return rows
+
     folder = copy_case(tmp_path, "sequencing")
-    path = folder / "sequencing_vdd_first.txt"
-    lines = path.read_text().splitlines()
-    header = lines[1].split()
-    edit_rows(path, lambda head, rows: np.column_stack(
-        [rows[:, :head.index("v(vdd_core)")], rows[:, head.index("v(vdd)")] * 1.2 / 3.3,
-         rows[:, head.index("v(vdd_core)") + 1:]]))
-    assert header == lines[1].split()
+    edit_rows(folder / "sequencing_vdd_first.txt", together)
     assert_fails(run("sequencing", folder), "holds one supply alone")
 
 

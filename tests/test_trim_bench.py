@@ -115,7 +115,7 @@ def test_walk_stops_at_the_ends():
 @pytest.mark.parametrize("code", [0, 57, 64, 127])
 def test_deck_pins_carry_the_code_with_the_msb_inverted(tmp_path, code):
     # Evaluate the deck's own pin expressions in ngspice, with vdd_core at 1 V
-    deck = (ROOT / "bench" / "trim.spice").read_text().splitlines()
+    deck = (ROOT / "bench" / "trim_pins.spice").read_text().splitlines()
     levels = [line for line in deck if line.startswith(".csparam level")]
     assert len(levels) == 7
     lines = ["* pins", f".param code={code} vdd_core=1", *levels, "V1 a 0 1", "R1 a 0 1",
@@ -268,6 +268,7 @@ def test_search_refuses_a_stale_record(tmp_path):
 def pipe_deck(folder):
     """The pin lines of bench/trim.spice around a stand-in converter whose period follows the code."""
     deck = (ROOT / "bench" / "trim.spice").read_text().splitlines()
+    deck += (ROOT / "bench" / "trim_pins.spice").read_text().splitlines()
     lines = [line for line in deck
              if line.startswith((".param code", ".param stop_time", ".csparam"))]
     assert len(lines) == 11

@@ -27,8 +27,11 @@ converter runs from 3.0 to 3.6 V on sg13_hv devices over -40 to 125 C, with VH, 
 
 The timing capacitor is a fixed part Cf of about 6.8 pF and seven binary-weighted
 groups of 44.6 fF MIM units, which the trim code switches onto vc. The code is set at
-test so that the output reaches 400.0 kHz at 0.8 V (500 kHz/V). With the trim pins all
-low the code is 64, about 10.1 pF, and every row of the specification is judged there.
+test so that the output reaches 400.0 kHz at 0.8 V, a full-scale trim. With the trim pins
+all low the code is 64, about 10.1 pF, and every row of the specification is judged there.
+rst_n and the trim pins are inputs on vdd_core. While vdd_core is absent, vfc_trim holds
+the code at 64 and the converter in reset, so the two supplies may come up in either
+order.
 
 Each block is a hand-written SPICE subcircuit in `netlist/`, and the top level is
 `netlist/napvfc.spice`. The regular capacitor array of vfc_cdc, `netlist/vfc_cdc_array.spice`,
@@ -38,6 +41,11 @@ and write each matched row and the capacitor array as a literal pattern. The cou
 fout_core, vfc_counter, is synthesisable SystemVerilog in `rtl/`, with its testbench in
 `bench/` and its OpenROAD flow script in `flow/`. The Python model of the converter's
 errors and noise is `napvfc/model.py`.
+
+napvfc becomes one placeable macro of 298 x 200 um. Its floorplan, `doc/floorplan.rst`,
+fixes every cell's outline, position and port edges, and `layout/floorplan.py` holds the
+same numbers for the cell scripts; vfc_trim is drawn to it, and the other cells follow as
+they are redrawn.
 
 The user guide is the datasheet, `doc/datasheet.rst`. The error budget that sets the
 sizes is in `doc/error_budget.rst`, the design review in `doc/design_review.rst`, the
