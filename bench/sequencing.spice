@@ -30,18 +30,18 @@ Xdut vdd 0 vdd_core vin_pin vh vl ibias rst_n fout fout_core
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(fout) v(rst_n) v(vdd) v(vdd_core) i(vdd) i(vcore) v(xdut.tp0) v(xdut.tp1) v(xdut.tp2) v(xdut.tp3) v(xdut.tp4) v(xdut.tp5) v(xdut.tp6)
+save v(fout) v(fout_core) v(rst_n) v(vdd) v(vdd_core) i(vdd) i(vcore) v(xdut.tp0) v(xdut.tp1) v(xdut.tp2) v(xdut.tp3) v(xdut.tp4) v(xdut.tp5) v(xdut.tp6)
 
 * vdd first, vdd_core 100 us later
 tran 2n 135u 0 20n uic
-wrdata sequencing_vdd_first.txt v(fout) v(rst_n) v(vdd) v(vdd_core) i(vdd) i(vcore) v(xdut.tp0) v(xdut.tp1) v(xdut.tp2) v(xdut.tp3) v(xdut.tp4) v(xdut.tp5) v(xdut.tp6)
+wrdata sequencing_vdd_first.txt v(fout) v(fout_core) v(rst_n) v(vdd) v(vdd_core) i(vdd) i(vcore) v(xdut.tp0) v(xdut.tp1) v(xdut.tp2) v(xdut.tp3) v(xdut.tp4) v(xdut.tp5) v(xdut.tp6)
 
 * vdd_core first, vdd 100 us later
 alterparam vdd_start=100u
 alterparam core_start=1u
 reset
 tran 2n 135u 0 20n uic
-wrdata sequencing_core_first.txt v(fout) v(rst_n) v(vdd) v(vdd_core) i(vdd) i(vcore) v(xdut.tp0) v(xdut.tp1) v(xdut.tp2) v(xdut.tp3) v(xdut.tp4) v(xdut.tp5) v(xdut.tp6)
+wrdata sequencing_core_first.txt v(fout) v(fout_core) v(rst_n) v(vdd) v(vdd_core) i(vdd) i(vcore) v(xdut.tp0) v(xdut.tp1) v(xdut.tp2) v(xdut.tp3) v(xdut.tp4) v(xdut.tp5) v(xdut.tp6)
 .endc
 
 .end

@@ -107,7 +107,7 @@ def code_errors(table, at):
 
 
 def measure_sequencing(folder):
-    columns = [FOUT, RESET_N, SUPPLY, CORE, SUPPLY_CURRENT, CORE_CURRENT] + TRIM_OUTPUTS
+    columns = [FOUT, FOUT_CORE, RESET_N, SUPPLY, CORE, SUPPLY_CURRENT, CORE_CURRENT] + TRIM_OUTPUTS
     figures, errors = [], 0
     for order in ("vdd_first", "core_first"):
         table = read_run("sequencing", folder / f"sequencing_{order}.txt", columns)
@@ -136,7 +136,9 @@ def measure_sequencing(folder):
             figures += [("absent_current_ua", current * 1e6), ("absent_edges", count)]
         else:
             current = average_current(time, table[CORE_CURRENT], start + SETTLE_S, stop)
-            figures.append(("core_alone_current_ua", current * 1e6))
+            inside = (time >= start) & (time <= stop)
+            figures += [("core_alone_current_ua", current * 1e6),
+                        ("core_alone_fout_core_v", float(np.max(table[FOUT_CORE][inside])))]
 
         # Check the code with both supplies up, before release
         falling, release = falling_after_release(table)

@@ -312,3 +312,11 @@ def test_sequencing_missing_order_fails(tmp_path):
     folder = copy_case(tmp_path, "sequencing")
     (folder / "sequencing_core_first.txt").unlink()
     assert_fails(run("sequencing", folder), "sequencing_core_first.txt")
+
+
+def test_sequencing_reads_fout_core_while_vdd_is_absent(tmp_path):
+    # Hold fout_core at vdd_core throughout, as a shifter that floats high would
+    folder = copy_case(tmp_path, "sequencing")
+    edit_column(folder / "sequencing_core_first.txt", "v(fout_core)", lambda values: np.full_like(values, 1.2))
+    measured = figures(run("sequencing", folder).stdout)
+    assert measured["core_alone_fout_core_v"] == pytest.approx(1.2)

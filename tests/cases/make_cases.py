@@ -287,7 +287,9 @@ def make_sequencing():
         grid = time_grid(stop, vdd, core, fout, rst, [(code_time, 0.0)])
         v_vdd = sample(vdd, grid, LOW)
         up = (grid >= code_time).astype(float)
-        columns = {"time": grid, "v(fout)": sample(fout, grid, LOW),
+        # fout_core copies fout at vdd_core levels while both supplies are up
+        fout_core = np.minimum(sample(fout, grid, LOW), sample(core, grid, LOW)) * (v_vdd >= HIGH)
+        columns = {"time": grid, "v(fout)": sample(fout, grid, LOW), "v(fout_core)": fout_core,
                    "v(rst_n)": sample(rst, grid, LOW), "v(vdd)": v_vdd,
                    "v(vdd_core)": sample(core, grid, LOW),
                    "i(vdd)": np.full(grid.size, -case["vdd_current"]),
@@ -302,6 +304,7 @@ def make_sequencing():
             figures["absent_edges"] = 0
         else:
             figures["core_alone_current_ua"] = case["core_current"] / US
+            figures["core_alone_fout_core_v"] = 0.0
         figures[f"first_period_{order}_us"] = (falls[1] - release) / US
     figures["code_errors"] = 0
     write_expected(folder, figures)
