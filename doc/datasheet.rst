@@ -5,8 +5,10 @@ napvfc is a voltage-to-frequency converter for the telemetry channels of a
 power-management chip on IHP SG13G2. It turns a sense voltage of 0.1 to 0.8 V, such as
 a divided rail or a current-sense output, into a square wave of about 49 kHz to 388 kHz
 at typical conditions untrimmed, which the companion counter vfc_counter reads on the
-1.2 V core supply. A seven-bit capacitor trim sets the gain at test to 500 kHz/V
-(400.0 kHz at 0.8 V) within 0.13% at every corner. The transfer is linear within 0.18%
+1.2 V core supply. A seven-bit capacitor trim sets the output at 0.8 V to 400.0 kHz at
+test, a full-scale trim: it leaves a part within half a code step of the target (±0.28%
+near the typical code, ±0.58% at the widest step), with a gain of 498 to 499 kHz/V and an
+intercept of 1.5 to 2.0 kHz after trim. The transfer is linear within 0.18%
 of full scale at every corner with the V-to-I converter, the charge cell and the trim
 level shifters drawn and extracted.
 
@@ -489,6 +491,12 @@ plate pulled to vss; a unit that is off has its bottom plate tied to vc, so it c
 charge and never floats. vfc_trim shifts the pins from vdd_core to vdd, and inverts
 trim6, so that the pins all low give code 64, at which every figure above is taken.
 
+The trim is a full-scale trim. At test, with 0.8 V on vin, a code is chosen so that fout
+runs at 400.0 kHz. The code scales C0 and so the whole transfer, intercept included; it
+does not null the intercept, so the gain after trim is a little under 500 kHz/V and the
+transfer does not pass through the origin. The trim holds at the temperature and supply
+at which it was made; the drift away from them is given below.
+
 .. list-table::
    :header-rows: 1
 
@@ -512,11 +520,61 @@ trim6, so that the pins all low give code 64, at which every figure above is tak
      - 305.80
 
 These codes are those that bench trim ran at tt (``signoff run signoff/napvfc.toml``,
-extracted). One code moves f by 0.36 to 0.55% near the target and 0.63% at the major
-carry from 63 to 64, because each bit that is off adds its own lane and switches to vc.
-The carry step holds no capacitor mismatch, because the corners carry none. With the
-kit's MIM matching (1% over the square root of the area in um², so 0.19% σ for a unit),
-the 127 units around the carry give it a spread of about 0.9 fF σ, 0.02 of a code.
+extracted). One code moves f by 0.36 to 0.55% near the code found at tt. The steps are
+not equal: each bit that is off adds its own lane and switch to vc, so a step at a carry
+differs from a step within a bit. The carries run at tt (bench trimmed, ``signoff sim
+signoff/napvfc.toml trimmed --corner tt --at code=N``, vfc_vtoi, vfc_cdc and vfc_trim
+extracted, netlists and layouts of commit fc7a1e6) give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Codes
+     - 15 / 16
+     - 23 / 24
+     - 31 / 32
+     - 39 / 40
+     - 47 / 48
+     - 63 / 64
+     - 79 / 80
+     - 87 / 88
+     - 95 / 96
+   * - f at 0.8 V, tt (kHz)
+     - 490.54 / 486.35
+     - 469.77 / 466.81
+     - 453.57 / 448.34
+     - 432.26 / 429.11
+     - 416.08 / 413.41
+     - 390.14 / 387.70
+     - 362.82 / 360.50
+     - 351.33 / 349.67
+     - 342.20 / 340.38
+   * - Step (%)
+     - 0.86
+     - 0.63
+     - 1.17
+     - 0.73
+     - 0.65
+     - 0.63
+     - 0.64
+     - 0.47
+     - 0.53
+
+A step is a ratio of capacitances, so it is the same fraction of f at any corner. The
+trim leaves a part within half the largest step near its target code. Near the code
+found at tt that is ±0.28% (the step from 55 to 56). Over codes 15 to 96, which hold the
+codes found at every corner, the largest step is 1.17%, from 31 to 32, so the bound is
+±0.58%: a part whose target falls in that step reads up to 0.58% from 400 kHz at the
+better of the two codes, more than the ±0.5% of the search's row, which judges the
+codes found at the three corners. The corners carry no capacitor mismatch. With the kit's
+MIM matching (1% over the square root of the area in um², so 0.19% σ for a unit), the
+127 units around the 63 to 64 carry give it a spread of about 0.9 fF σ, 0.02 of a code.
+
+After trim the converter is linear as before, and its gain and intercept are those of a
+best-fit line through the eight inputs (``make transfer-trimmed``: bench transfer at each
+corner's code, vfc_vtoi, vfc_cdc and vfc_trim extracted, netlists and layouts of commit
+fc7a1e6). The code found and the untrimmed figures are those of bench trim and bench
+transfer in the same sign-off run as the code table.
 
 .. list-table::
    :header-rows: 1
@@ -537,30 +595,42 @@ the 127 units around the carry give it a spread of about 0.9 fF σ, 0.02 of a co
      - 399.54, −0.12%
      - 400.19, +0.05%
      - 399.90, −0.02%
+   * - Gain after trim, best-fit line (kHz/V)
+     - 498.07
+     - 499.03
+     - 498.05
+   * - Intercept after trim (kHz)
+     - 1.61
+     - 1.47
+     - 2.01
+   * - Linearity after trim (% FS)
+     - 0.148
+     - 0.140
+     - 0.163
    * - Gain untrimmed, best-fit line (kHz/V)
      - 483.3
      - 406.1
      - 579.0
-   * - Intercept of that line (kHz)
+   * - Intercept untrimmed (kHz)
      - 1.54
      - 1.08
      - 2.49
 
-The residual after trim is at most 0.5% by the search's rows, and one code is under 0.6%,
-so the nearest code leaves at most about 0.3%. After trim the gain is about 500 kHz/V
-and the intercept scales with it (about 1.6 kHz at tt). With a gated count of the
-counter, the input is
+With a gated count of the counter, the input is
 
 .. math::
 
    v_{in} = \frac{1}{K}\left(\frac{count \cdot f_{clk}}{2^{14 + 2\,gate\_sel}} - f_0\right)
 
-with K the trimmed gain and :math:`f_0` the intercept, both taken at test with two
-known inputs where the intercept matters.
+with K the gain after trim and :math:`f_0` the intercept. Taking K as 500 kHz/V and
+:math:`f_0` as 0 reads 0.8 V within the trim's bound and 0.1 V 1.6% high at tt (50.82 kHz against
+50.0). Where that matters, measure the part at two known inputs at test and
+keep K and :math:`f_0`.
 
 A part trimmed at 27 C and 3.3 V drifts with temperature by the tempco of rppd, and
 hardly with supply (``make sweep-trimmed TRIM_CODE=56``: bench trimmed at tt, code 56,
-0.8 V, vfc_vtoi, vfc_cdc and vfc_trim extracted, netlists and layouts of commit b69f188):
+0.8 V, vfc_vtoi, vfc_cdc and vfc_trim extracted, netlists and layouts of commit
+fc7a1e6):
 
 .. list-table::
    :header-rows: 1
@@ -585,15 +655,26 @@ hardly with supply (``make sweep-trimmed TRIM_CODE=56``: bench trimmed at tt, co
      - −2.22
 
 That is −204 ppm/C on average over the range. Over 3.0 to 3.6 V at 27 C the trimmed
-frequency moves from 399.39 to 399.66 kHz, 0.12%/V.
+frequency moves from 399.39 to 399.67 kHz, 0.12%/V. A reading taken away from 27 C
+carries this drift on top of the trim's bound: vfc_vtoi's R0 is not yet
+temperature-compensated.
 
-To trim a part, apply 0.8 V, read the frequency with the counter at gate_sel 2 or more
-(2097 counts at 400 kHz and 50 MHz, 0.05% a count; the shortest gate holds only 131 counts,
-0.76% a count, which is wider than a code), read codes 0 and 127, interpolate the period
-linearly in the code, and then step one code at a time until two neighbouring codes
-bracket 400.0 kHz. Keep the one nearer the target. The code is static: a change while the
-converter runs disturbs the period in which it lands, as the units that switch take or
-give their charge.
+To trim a part:
+
+1. Hold the die at 27 C within 2 C (0.04% at −204 ppm/C) and vdd at 3.3 V within 0.1 V
+   (0.012%); bring up both supplies and release rst_n as section Power-up and reset
+   describes.
+2. Apply 0.8 V to vin from a reference good to 0.4 mV (0.05%).
+3. Read fout_core with the counter at gate_sel 2 or more: 2097 counts at 400 kHz and
+   50 MHz, 0.05% a count. The shortest gate holds only 131 counts, 0.76% a count, which is
+   wider than a code.
+4. Read codes 0 and 127, interpolate the period linearly in the code, set the code found,
+   and step one code at a time until two neighbouring codes bracket 400.0 kHz. Keep the
+   one nearer the target. Discard the first gate after each change of the code: the
+   change disturbs the period in which it lands, as the units that switch take or give
+   their charge.
+5. Store the code in the chip's trim register, which drives trim[6:0] with bit 6
+   inverted (pins = code XOR 64).
 
 Layout
 ------

@@ -466,7 +466,8 @@ findings of the plan's reviews, 33 are open after this work (18, 20 to 24, 29, 3
      - low
      - make install installs the dependencies alone, and the package runs from the
        checkout it sits in
-     - two clones side by side, each importing its own package
+     - tests/test_install.py: two copies of the package side by side, each started
+       from its own root, import their own
    * - 52
      - the error budget's noise and delay figures no longer matched the measurements
      - low
