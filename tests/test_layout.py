@@ -70,28 +70,28 @@ def test_trim_fault_draws_a_plain_array(tmp_path):
     assert (project / "build" / "gds" / "vfc_cdc.gds").stat().st_size > 0
 
 
-def test_charge_mirror_fault_draws_plain_rows(tmp_path):
+def draw_with_fault(tmp_path, fault, cell):
+    """Apply a fault's patch to a copy of the project, draw one cell, return its one note."""
     project = copy_project(tmp_path)
-    patch = project / "tests" / "faults" / "charge_mirror_half.patch"
+    patch = project / "tests" / "faults" / f"{fault}.patch"
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=project, check=True, timeout=60)
 
-    done = build(project, "vfc_cdc")
+    done = build(project, cell)
     assert done.returncode == 0
     found = notes(done)
-    assert len(found) == 1 and "PMOS mirror rows are not common-centroid" in found[0]
-    assert (project / "build" / "gds" / "vfc_cdc.gds").stat().st_size > 0
+    assert len(found) == 1
+    assert (project / "build" / "gds" / f"{cell}.gds").stat().st_size > 0
+    return found[0]
+
+
+def test_charge_mirror_fault_draws_plain_rows(tmp_path):
+    note = draw_with_fault(tmp_path, "charge_mirror_half", "vfc_cdc")
+    assert "PMOS mirror rows are not common-centroid" in note
 
 
 def test_trim_fault_draws_without_the_detector(tmp_path):
-    project = copy_project(tmp_path)
-    patch = project / "tests" / "faults" / "trim_no_detector.patch"
-    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=project, check=True, timeout=60)
-
-    done = build(project, "vfc_trim")
-    assert done.returncode == 0
-    found = notes(done)
-    assert len(found) == 1 and "vfc_trim has no vdd_core detector" in found[0]
-    assert (project / "build" / "gds" / "vfc_trim.gds").stat().st_size > 0
+    note = draw_with_fault(tmp_path, "trim_no_detector", "vfc_trim")
+    assert "vfc_trim has no vdd_core detector" in note
 
 
 def pins_of(path):

@@ -11,6 +11,7 @@ import pytest
 
 from napvfc import decks, model, model_bench
 from napvfc.errors import MeasurementError
+from tests.stubs import stub_files
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -613,16 +614,6 @@ def test_bench_refuses_to_run_outside_signoff():
     assert result.returncode == 1
     assert result.stdout == ""
     assert "error: model: SIGNOFF_DIR is not set" in result.stderr
-
-
-def stub_files(folder):
-    """A corner header and a netlist that lists every cell, for preparing the model decks."""
-    cells = ["vfc_bias", "vfc_vtoi", "vfc_cdc", "vfc_trim", "vfc_comp_n", "vfc_comp_p", "vfc_buf"]
-    netlist = folder / "cells.spice"
-    netlist.write_text("".join(f".subckt {cell} a\n.ends {cell}\n" for cell in cells))
-    header = folder / "header.spice"
-    header.write_text(".param vdd=3.3\n.param vdd_core=1.2\n")
-    return header, netlist
 
 
 def test_run_takes_the_decks_one_at_a_time(tmp_path, monkeypatch):

@@ -14,6 +14,7 @@ from napvfc.decks import without_control
 from napvfc.errors import MeasurementError
 from napvfc.trim_bench import (MARK, Ngspice, Search, best_code, carry_step, check_code,
                                 code_commands, interpolate, neighbours, next_step, read_answer)
+from tests.stubs import stub_files
 
 ROOT = Path(__file__).resolve().parent.parent
 US = 1e-6
@@ -322,11 +323,7 @@ def test_pipe_lost_fails(tmp_path):
 
 
 def test_bench_fails_without_a_figure_when_ngspice_stops(tmp_path):
-    cells = ["vfc_bias", "vfc_vtoi", "vfc_cdc", "vfc_trim", "vfc_comp_n", "vfc_comp_p", "vfc_buf"]
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("".join(f".subckt {cell} a\n.ends {cell}\n" for cell in cells))
-    header = tmp_path / "header.spice"
-    header.write_text(".include missing_models.lib\n.param vdd=3.3\n.param vdd_core=1.2\n")
+    header, netlist = stub_files(tmp_path, models=".include missing_models.lib\n")
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header),
                        SIGNOFF_NETLIST=str(netlist))
     result = subprocess.run([sys.executable, "-m", "napvfc.trim_bench"], cwd=ROOT, env=environment,
