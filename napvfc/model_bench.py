@@ -144,12 +144,39 @@ def fit_codes(folder, results, converter):
     return model.Converter(converter.vtoi, mirror, reversal, line), ceff
 
 
-def run(folder, header, netlist, temperature):
-    # Run the block decks one after another
-    results = {name: simulate(prepare(name, folder, header, netlist))
-               for name in ("vtoi", "cdc", "noise")}
+def run_blocks(folder, header, netlist, names):
+    """Run the block decks named, then the loop deck, one after another."""
+    results = {name: simulate(prepare(name, folder, header, netlist)) for name in names}
     results["vwc"] = simulate_long_enough(
         "vwc", folder, header, netlist, [f"vwc_{index}.txt" for index in range(1, FORCED + 1)])
+    return results
+
+
+def run_fit(folder, header, netlist):
+    """The model's own figures at the reference code, from the block runs alone.
+
+    The fit needs no run of the whole converter, so the rows on the model's own
+    frequency are judged here, at a fraction of the full bench's time.
+    """
+    results = run_blocks(folder, header, netlist, ("vtoi", "cdc"))
+    converter, _, _, _ = fit_blocks(folder, results)
+    reversal = converter.reversal
+    vin = np.array(INPUTS)
+    f_model = converter.frequency(vin)
+    return [
+        ("f_fullscale_khz", float(converter.frequency(max(INPUTS))) / 1e3),
+        ("f_lowest_khz", float(converter.frequency(min(INPUTS))) / 1e3),
+        ("linearity_pct", linearity_error(vin, f_model)),
+        ("ceff_pf", reversal.ceff * 1e12),
+        ("kc_8ua", float(converter.mirror.kc(8e-6))),
+        ("kd_8ua", float(converter.mirror.kd(8e-6))),
+        ("reversal_residual_ns", reversal.residual * 1e9),
+    ]
+
+
+def run(folder, header, netlist, temperature):
+    # Run the block decks one after another
+    results = run_blocks(folder, header, netlist, ("vtoi", "cdc", "noise"))
     converter, current, t_up, t_down = fit_blocks(folder, results)
 
     # Run the converter as long as the model says it needs
@@ -273,7 +300,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m napvfc.model_bench",
         description="Fit the converter model from block runs and compare it with the transistors.")
-    parser.parse_args(argv)
+    parser.add_argument("--fit-only", action="store_true",
+                        help="run the block decks and print the model's own figures, "
+                             "without the whole converter")
+    args = parser.parse_args(argv)
 
     try:
         folder, header, netlist = decks.signoff_files()
@@ -281,7 +311,10 @@ def main(argv=None):
             temperature = float(os.environ.get("SIGNOFF_TEMP", ""))
         except ValueError:
             raise MeasurementError("SIGNOFF_TEMP is not set to a temperature") from None
-        figures = run(folder, header, netlist, temperature)
+        if args.fit_only:
+            figures = run_fit(folder, header, netlist)
+        else:
+            figures = run(folder, header, netlist, temperature)
     except MeasurementError as exc:
         print(f"error: model: {exc}", file=sys.stderr)
         return 1

@@ -646,6 +646,32 @@ def test_run_takes_the_decks_one_at_a_time(tmp_path, monkeypatch):
     assert ".param first_point=1" in loop and ".param last_point=5" in loop
 
 
+def test_fit_runs_the_block_decks_alone(tmp_path, monkeypatch):
+    header, netlist = stub_files(tmp_path)
+    order = []
+
+    def simulate(deck):
+        order.append(deck.name)
+        return {}
+
+    class Converter:
+        reversal = model.Reversal(10 * PF, model.Intercept(0, 0, 0), model.Intercept(0, 0, 0), 0.2 * NS)
+        mirror = model.Mirror(np.array([1.0]), np.array([1.0]))
+
+        def frequency(self, vin, code=None):
+            return 500e3 * np.asarray(vin)
+
+    monkeypatch.setattr(model_bench, "simulate", simulate)
+    monkeypatch.setattr(model_bench, "half_periods", lambda path: (1 * US, 1 * US))
+    monkeypatch.setattr(model_bench, "fit_blocks", lambda folder, results: (Converter(), 0, 0, 0))
+    figures = dict(model_bench.run_fit(tmp_path, header, netlist))
+    print(f"decks in order: {', '.join(order)}")
+    assert order == ["run_vtoi.sp", "run_cdc.sp", "run_vwc.sp"]
+    assert figures["f_fullscale_khz"] == pytest.approx(400.0)
+    assert figures["f_lowest_khz"] == pytest.approx(50.0)
+    assert figures["reversal_residual_ns"] == pytest.approx(0.2)
+
+
 def test_short_record_reruns_the_deck_at_the_longer_spare(tmp_path, monkeypatch):
     header, netlist = stub_files(tmp_path)
     spares = []
