@@ -67,9 +67,10 @@ Ports
      - bias reference
    * - rst_n
      - digital input, vdd_core
-     - active low
-     - reset from the chip's logic, passed to vdd by vfc_trim; read as low while
-       vdd_core is absent (see Power-up and reset)
+     - active low, low for at least 1 us
+     - reset from the chip's logic, passed to vdd by vfc_trim; switches at 0.49 to 0.65
+       of vdd_core (0.53 to 0.71 V); read as low while vdd_core is absent (see Power-up
+       and reset)
    * - fout
      - digital output, vdd
      - 0 to 500 kHz
@@ -194,8 +195,9 @@ with the trim pins at code 63 (every bit differs from the preset code 64), vin a
      - 4.55 / 4.55
      - 3.18 / 3.18
 
-These come from ``signoff sim signoff/napvfc.toml sequencing`` at the three corners, with
-vfc_vtoi, vfc_cdc and vfc_trim extracted and the other blocks from their netlists. The
+These come from bench sequencing in ``signoff run signoff/napvfc.toml``, in the
+clean-clone CI run of commit 88d6961, with vfc_vtoi, vfc_cdc and vfc_trim extracted and
+the other blocks from their netlists. The
 current while vdd_core is absent is the converter held in reset, which still biases its
 blocks; the detector's own load draws 0.25 uA of it at tt. Before the detector, the same
 bench on the schematic of commit e2d7b5f drew 478 uA at tt with vdd_core absent, with
@@ -209,7 +211,7 @@ The corners are tt (3.3 V, 27 C), ss_cold (slow process, 3.0 V, -40 C, slow
 passives) and ff_hot (fast process, 3.6 V, 125 C, fast passives). The minimum and
 maximum are taken over the three corners, unless a mismatch run is named. Figures marked
 extracted come from ``signoff run signoff/napvfc.toml`` in the clean-clone CI run of
-commit b69f188, which simulates vfc_vtoi, vfc_cdc and vfc_trim as extracted from their
+commit 88d6961, which simulates vfc_vtoi, vfc_cdc and vfc_trim as extracted from their
 layouts and the other blocks from their netlists, with the trim pins low (code 64).
 Figures marked model come from the model bench of the same run.
 
@@ -273,10 +275,10 @@ Figures marked model come from the model bench of the same run.
      - mV
      - extracted
    * - Duty cycle
-     - vin = 0.8 V, 30 mismatch samples at tt, σ 0.17%
-     - 49.76
-     - 50.06 (mean)
-     - 50.46
+     - vin = 0.8 V, 30 mismatch samples at tt, σ 0.13%
+     - 49.80
+     - 50.05 (mean)
+     - 50.33
      - %
      - extracted
    * - V-to-I loop phase margin
@@ -295,16 +297,16 @@ Figures marked model come from the model bench of the same run.
      - extracted
    * - Supply current
      - vin = 0.8 V, fout into 5 pF
-     - 206.8 (ss_cold)
-     - 215.7
-     - 224.2 (ff_hot)
+     - 207.1 (ss_cold)
+     - 216.0
+     - 224.5 (ff_hot)
      - uA
      - extracted
    * - Supply sensitivity of f
      - vin = 0.8 V, supply stepped by up to ±0.3 V within 3.0 to 3.6 V
-     - 0.112 (ff_hot)
-     - 0.122
-     - 0.146 (ss_cold)
+     - 0.109 (ff_hot)
+     - 0.124
+     - 0.148 (ss_cold)
      - %/V
      - extracted
    * - fout_core high level
@@ -345,9 +347,10 @@ Figures marked model come from the model bench of the same run.
 
 The supply current at ss_cold and ff_hot is printed by the fullscale bench of the same
 run; the specification bounds it at typical only. The fout_core level is the lowest
-mid-pulse level of the high phases, which equals vdd_core at every corner. vfc_trim draws
-no current once its latches have flipped (6 nA from vdd and 1 nA from vdd_core at ff_hot,
-``signoff run signoff/vfc_trim.toml``).
+mid-pulse level of the high phases, which equals vdd_core at every corner. Of the supply
+current, vfc_trim draws 0.25 uA from vdd at tt (0.40 uA at sf_cold), the load of its
+vdd_core detector, and 1.5 nA from vdd_core at ff_hot once its latches have flipped
+(``signoff run signoff/vfc_trim.toml`` in the same CI run).
 
 Transfer function
 -----------------
@@ -366,7 +369,8 @@ of 0.8 to 12 uA. At another trim code the intercepts are taken at the current th
 the same ramp slope. The error budget explains each term. The model bench
 (``python3 -m napvfc.model_bench``, run by the sign-off tool as bench model) fits the
 parameters from block simulations at each corner and compares the model with the whole
-converter at the eight inputs:
+converter at the eight inputs. With ``--fit-only`` (bench model_fit) it runs the block
+simulations and the fit alone, and prints the model's own frequency and linearity:
 
 .. list-table::
    :header-rows: 1
@@ -426,7 +430,7 @@ add a separate delay term when you use these figures. The comparator for vl trip
 :math:`C_{eff}\Delta V` and appears as a gain change, not as a bend.
 
 The model reproduces the transistors within 0.06% at every input and corner, and its
-eight-point linearity lies within 0.009% of full scale of the transistors'. Its 1 mV-step
+eight-point linearity lies within 0.008% of full scale of the transistors'. Its 1 mV-step
 sweep reads 0.18% at tt, because a line fitted through 701 points leaves the ends further
 below it than a line through eight. Every figure lies well inside the 1% limit.
 
@@ -519,8 +523,8 @@ at which it was made; the drift away from them is given below.
      - 387.70
      - 305.80
 
-These codes are those that bench trim ran at tt (``signoff run signoff/napvfc.toml``,
-extracted). One code moves f by 0.36 to 0.55% near the code found at tt. The steps are
+These codes are those that bench trim ran at tt (``signoff run signoff/napvfc.toml`` in
+the clean-clone CI run of commit 88d6961, extracted). One code moves f by 0.36 to 0.55% near the code found at tt. The steps are
 not equal: each bit that is off adds its own lane and switch to vc, so a step at a carry
 differs from a step within a bit. The carries run at tt (bench trimmed, ``signoff sim
 signoff/napvfc.toml trimmed --corner tt --at code=N``, vfc_vtoi, vfc_cdc and vfc_trim
@@ -594,7 +598,7 @@ transfer in the same sign-off run as the code table.
    * - f at that code (kHz), error against 400 kHz
      - 399.54, −0.12%
      - 400.19, +0.05%
-     - 399.90, −0.02%
+     - 399.90, −0.03%
    * - Gain after trim, best-fit line (kHz/V)
      - 498.07
      - 499.03
@@ -700,11 +704,11 @@ without the floating nodes that it leaves on the rppd bodies of vfc_vtoi (257.4 
      - 63 MOS, 131 MIM units and 53 dummy units
      - 708.9 fF, 194.5 fF of it on vc
    * - vfc_trim
-     - 68.3 x 40.1 um
-     - 56
-     - 136.6 fF
+     - 80.0 x 64.0 um, its floorplan outline
+     - 77
+     - 317.6 fF
 
-The three cells take 0.048 mm² together (11506, 33983 and 2739 um²).
+The three cells take 0.051 mm² together (11506, 33983 and 5120 um²).
 
 .. image:: layout_vfc_vtoi.png
    :width: 300

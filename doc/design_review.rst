@@ -452,7 +452,9 @@ findings of the plan's reviews, 33 are open after this work (18, 20 to 24, 29, 3
      - medium
      - the trim search runs its codes in one ngspice process a corner, stepped by
        alterparam and reset, and the model bench runs its decks one at a time
-     - bench trim and bench model; the CPU times in the README
+     - bench trim, bench model and bench model_fit, which judges the model's own
+       frequency without the whole converter so that the charge-mirror fault, on one
+       core, runs the block decks alone; the CPU times in the README
    * - 49
      - the crossing table and the datasheet's extremes came from netlists before the
        trim

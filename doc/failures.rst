@@ -325,3 +325,18 @@ macros honour and which leaves the extraction unchanged, carries datatype 23 onl
 Metal5, TopMetal1 and TopMetal2, where it has no wiring, and keeps Activ and GatPoly
 no-fill 1.1 um away from active, poly and contacts, where no filler places a tile
 anyway. It extracts 317.6 fF. The other cells take the same scheme when they are drawn.
+
+The serial model bench made CI miss its time
+--------------------------------------------
+With the model bench running its decks one at a time, the clean-clone CI run of commit
+fc7a1e6 took 2270 s of wall time (148.7 CPU minutes), against 1215 s before. The rows
+took 981 s; the faults took 1236 s, of which the charge-mirror fault on the model's row
+took about 1230 s alone. The sign-off tool gives each fault its share of the cores, one
+core for six faults on 8, so that fault ran the full model bench, with its eight runs
+of the whole converter, at three corners one after another, each corner 7 minutes
+under the halved charge current (its block decks also ran a second time at the longer
+spare). Before, the bench's own workers had hidden this. The model's full-scale frequency
+needs the block decks alone, so bench model_fit now runs them and fits the model
+without the whole converter, and row model_fullscale is judged on it; bench model still
+prints the same figure beside its comparison with the transistors. The fault now runs
+the block decks alone at each corner.

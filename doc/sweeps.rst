@@ -358,7 +358,10 @@ The bench trimmed (the converter at one trim code, 0.8 V input) was run at tt wi
 56, the code that bench trim finds at tt, 27 C and 3.3 V, over temperature at 3.3 V and
 over supply at 27 C, with vfc_vtoi, vfc_cdc and vfc_trim extracted
 (``make sweep-trimmed TRIM_CODE=56``, folders ``build/sweep_trimmed_temperature`` and
-``build/sweep_trimmed_supply``, on the netlists and layouts of commit b69f188):
+``build/sweep_trimmed_supply``, on the netlists and layouts of commit b69f188). The same
+sweep on the netlists and layouts of commit fc7a1e6, with the reset path and the vdd_core
+detector in vfc_trim, gave the same frequencies to 0.01 kHz, except 399.67 against
+399.66 kHz at 3.6 V:
 
 .. list-table::
    :header-rows: 1

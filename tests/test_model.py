@@ -616,21 +616,28 @@ def test_bench_refuses_to_run_outside_signoff():
     assert "error: model: SIGNOFF_DIR is not set" in result.stderr
 
 
-def test_run_takes_the_decks_one_at_a_time(tmp_path, monkeypatch):
-    header, netlist = stub_files(tmp_path)
+def record_decks(monkeypatch, converter):
+    """Stand in for ngspice and the fit; return the list that collects the decks run."""
     order = []
 
     def simulate(deck):
         order.append(deck.name)
         return {}
 
+    monkeypatch.setattr(model_bench, "simulate", simulate)
+    monkeypatch.setattr(model_bench, "half_periods", lambda path: (1 * US, 1 * US))
+    monkeypatch.setattr(model_bench, "fit_blocks", lambda folder, results: (converter, 0, 0, 0))
+    return order
+
+
+def test_run_takes_the_decks_one_at_a_time(tmp_path, monkeypatch):
+    header, netlist = stub_files(tmp_path)
+
     class Converter:
         def frequency(self, vin, code=None):
             return 400e3
 
-    monkeypatch.setattr(model_bench, "simulate", simulate)
-    monkeypatch.setattr(model_bench, "half_periods", lambda path: (1 * US, 1 * US))
-    monkeypatch.setattr(model_bench, "fit_blocks", lambda folder, results: (Converter(), 0, 0, 0))
+    order = record_decks(monkeypatch, Converter())
     monkeypatch.setattr(model_bench, "fit_codes", lambda folder, results, converter: (converter, {}))
     monkeypatch.setattr(model_bench, "evaluate", lambda *arguments: [("error_pct", 0.0)])
     assert model_bench.run(tmp_path, header, netlist, 27.0) == [("error_pct", 0.0)]
@@ -648,11 +655,6 @@ def test_run_takes_the_decks_one_at_a_time(tmp_path, monkeypatch):
 
 def test_fit_runs_the_block_decks_alone(tmp_path, monkeypatch):
     header, netlist = stub_files(tmp_path)
-    order = []
-
-    def simulate(deck):
-        order.append(deck.name)
-        return {}
 
     class Converter:
         reversal = model.Reversal(10 * PF, model.Intercept(0, 0, 0), model.Intercept(0, 0, 0), 0.2 * NS)
@@ -661,9 +663,7 @@ def test_fit_runs_the_block_decks_alone(tmp_path, monkeypatch):
         def frequency(self, vin, code=None):
             return 500e3 * np.asarray(vin)
 
-    monkeypatch.setattr(model_bench, "simulate", simulate)
-    monkeypatch.setattr(model_bench, "half_periods", lambda path: (1 * US, 1 * US))
-    monkeypatch.setattr(model_bench, "fit_blocks", lambda folder, results: (Converter(), 0, 0, 0))
+    order = record_decks(monkeypatch, Converter())
     figures = dict(model_bench.run_fit(tmp_path, header, netlist))
     print(f"decks in order: {', '.join(order)}")
     assert order == ["run_vtoi.sp", "run_cdc.sp", "run_vwc.sp"]
