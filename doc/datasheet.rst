@@ -186,6 +186,10 @@ with the trim pins at code 63 (every bit differs from the preset code 64), vin a
      - 0.13
      - 0.01
      - 29
+   * - Highest fout_core level, vdd_core up and vdd absent (uV)
+     - 0.46
+     - 0.44
+     - 21
    * - Trim outputs at the wrong level once both supplies are up, both orders
      - 0
      - 0

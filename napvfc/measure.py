@@ -126,17 +126,16 @@ def measure_sequencing(folder):
                 f"less than {MIN_ABSENT_S * 1e6:.3g} us")
 
         # Supply current and fout edges while vdd_core is absent
+        inside = (time >= start) & (time <= stop)
         if order == "vdd_first":
             total = table[SUPPLY_CURRENT] + table[CORE_CURRENT]
             current = average_current(time, total, start + SETTLE_S, stop)
             threshold = float(np.max(table[SUPPLY])) / 2
-            inside = (time >= start) & (time <= stop)
             count = sum(crossings(time[inside], table[FOUT][inside], threshold, direction).size
                         for direction in ("rising", "falling"))
             figures += [("absent_current_ua", current * 1e6), ("absent_edges", count)]
         else:
             current = average_current(time, table[CORE_CURRENT], start + SETTLE_S, stop)
-            inside = (time >= start) & (time <= stop)
             figures += [("core_alone_current_ua", current * 1e6),
                         ("core_alone_fout_core_v", float(np.max(table[FOUT_CORE][inside])))]
 

@@ -164,8 +164,8 @@ def run_fit(folder, header, netlist):
     vin = np.array(INPUTS)
     f_model = converter.frequency(vin)
     return [
-        ("f_fullscale_khz", float(converter.frequency(max(INPUTS))) / 1e3),
-        ("f_lowest_khz", float(converter.frequency(min(INPUTS))) / 1e3),
+        ("f_fullscale_khz", float(f_model[np.argmax(vin)]) / 1e3),
+        ("f_lowest_khz", float(f_model[np.argmin(vin)]) / 1e3),
         ("linearity_pct", linearity_error(vin, f_model)),
         ("ceff_pf", reversal.ceff * 1e12),
         ("kc_8ua", float(converter.mirror.kc(8e-6))),

@@ -56,6 +56,13 @@ def edit_rows(path, change):
     path.write_text("\n".join(lines[:2] + body) + "\n")
 
 
+def swap_files(first, second):
+    """Exchange the contents of two case files."""
+    text_first, text_second = first.read_text(), second.read_text()
+    first.write_text(text_second)
+    second.write_text(text_first)
+
+
 def edit_column(path, column, change):
     """Rewrite one column of a case file through change(values)."""
     def change_column(header, rows):
@@ -210,16 +217,17 @@ def test_transfer_with_repeated_input_fails(tmp_path):
 
 def test_psens_with_swapped_supplies_fails(tmp_path):
     folder = copy_case(tmp_path, "psens")
-    (folder / "psens_lo.txt").rename(folder / "swap.txt")
-    (folder / "psens_hi.txt").rename(folder / "psens_lo.txt")
-    (folder / "swap.txt").rename(folder / "psens_hi.txt")
+    swap_files(folder / "psens_lo.txt", folder / "psens_hi.txt")
     assert_fails(run("psens", folder), "is not above")
 
 
-def test_reset_held_fails(tmp_path):
-    folder = copy_case(tmp_path, "fullscale")
-    edit_column(folder / "fullscale.txt", "v(rst_n)", lambda values: np.zeros_like(values))
-    assert_fails(run("fullscale", folder), "rst_n swings")
+@pytest.mark.parametrize("bench, record", [("fullscale", "fullscale.txt"),
+                                           ("sequencing", "sequencing_core_first.txt")])
+def test_reset_held_fails(tmp_path, bench, record):
+    # A reset that never releases gives no figure, in the power-up bench too
+    folder = copy_case(tmp_path, bench)
+    edit_column(folder / record, "v(rst_n)", lambda values: np.zeros_like(values))
+    assert_fails(run(bench, folder), "rst_n swings")
 
 
 # Real ngspice output
@@ -235,19 +243,18 @@ def test_fullscale_from_ngspice(tmp_path):
          "core_high_v": 1.2}, rel=1e-6)
 
 
-def test_trim_range_without_code127_fails(tmp_path):
-    folder = copy_case(tmp_path, "trim_range")
-    (folder / "trim_code127.txt").unlink()
-    assert_fails(run("trim_range", folder), "trim_code127.txt")
+@pytest.mark.parametrize("bench, record", [("trim_range", "trim_code127.txt"),
+                                           ("sequencing", "sequencing_core_first.txt")])
+def test_missing_record_fails(tmp_path, bench, record):
+    folder = copy_case(tmp_path, bench)
+    (folder / record).unlink()
+    assert_fails(run(bench, folder), record)
 
 
 def test_trim_range_keeps_codes_apart(tmp_path):
     # Swap the two records, so a figure taken from the wrong file shows
     folder = copy_case(tmp_path, "trim_range")
-    low, high = folder / "trim_code0.txt", folder / "trim_code127.txt"
-    text_low, text_high = low.read_text(), high.read_text()
-    low.write_text(text_high)
-    high.write_text(text_low)
+    swap_files(folder / "trim_code0.txt", folder / "trim_code127.txt")
     measured = figures(run("trim_range", folder).stdout)
     assert measured["f_code0_khz"] == pytest.approx(305.188, rel=1e-5)
     assert measured["f_code127_khz"] == pytest.approx(535.714, rel=1e-5)
@@ -284,10 +291,7 @@ def test_sequencing_counts_a_wrong_bit_in_either_order(tmp_path, order):
 def test_sequencing_swapped_orders_fail(tmp_path):
     # Swap the two records: vdd_core then comes up first in the vdd-first record
     folder = copy_case(tmp_path, "sequencing")
-    first, second = folder / "sequencing_vdd_first.txt", folder / "sequencing_core_first.txt"
-    text_first, text_second = first.read_text(), second.read_text()
-    first.write_text(text_second)
-    second.write_text(text_first)
+    swap_files(folder / "sequencing_vdd_first.txt", folder / "sequencing_core_first.txt")
     assert_fails(run("sequencing", folder), "sequencing_vdd_first.txt holds one supply alone")
 
 
@@ -300,18 +304,6 @@ def test_sequencing_without_absence_fails(tmp_path):
     folder = copy_case(tmp_path, "sequencing")
     edit_rows(folder / "sequencing_vdd_first.txt", together)
     assert_fails(run("sequencing", folder), "holds one supply alone")
-
-
-def test_sequencing_reset_never_released_fails(tmp_path):
-    folder = copy_case(tmp_path, "sequencing")
-    edit_column(folder / "sequencing_core_first.txt", "v(rst_n)", lambda values: np.zeros_like(values))
-    assert_fails(run("sequencing", folder), "rst_n swings")
-
-
-def test_sequencing_missing_order_fails(tmp_path):
-    folder = copy_case(tmp_path, "sequencing")
-    (folder / "sequencing_core_first.txt").unlink()
-    assert_fails(run("sequencing", folder), "sequencing_core_first.txt")
 
 
 def test_sequencing_reads_fout_core_while_vdd_is_absent(tmp_path):

@@ -152,7 +152,8 @@ released 10 us after both supplies are up; both orders run at each corner.
 | First full period after release, vdd first (us) | at most 60 | 3.82 | 4.55 | 3.18 |
 | First full period after release, vdd_core first (us) | at most 60 | 3.82 | 4.55 | 3.18 |
 
-With vdd_core up and vdd absent, vdd_core supplies 0.13 nA, 0.01 nA and 29 nA. Before the
+With vdd_core up and vdd absent, vdd_core supplies 0.13 nA, 0.01 nA and 29 nA, and
+fout_core stays low (0.46 uV, 0.44 uV and 21 uV at most). Before the
 vdd_core detector and the reset shifter, the same bench on the schematic of commit e2d7b5f
 drew 478 uA at tt with vdd_core absent, every trim output near 0.1 V (code 0), and the
 converter never left reset once rst_n rose to 1.2 V.
