@@ -15,7 +15,9 @@ XMN20 q0 ib0 vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u p
 * cross-coupled PMOS long and narrow, 37 uA at most at sf_cold, so that the pull-down wins
 XMP10 qb0 q0 vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMP20 q0 qb0 vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* preset: hold pulls q low while vdd_core is absent, the state of a low pin
+* preset: hold pulls q low while vdd_core is absent, the state of a low pin; 1 um with hold at
+* vdd sinks far more than the 37 uA that the cross-coupled PMOS can source, and it is off
+* once hold falls, so the pull-downs then only meet its leakage
 XMS0 q0 hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * output inverter: the code is static, so 1u is enough for up to 70 fF of switch gates
 XMPO0 tp0 qb0 vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
