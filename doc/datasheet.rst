@@ -56,7 +56,7 @@ Ports
    * - vin
      - analog input
      - 0.1 to 0.8 V
-     - sense voltage, gate input only
+     - sense voltage, gate input only; drive it from 1 kOhm or less
    * - vh, vl
      - analog input
      - 2.0 V, 1.0 V
@@ -115,6 +115,10 @@ Operating conditions
      -
      - 2.0 V and 1.0 V
      -
+   * - Source resistance on vin
+     -
+     -
+     - 1 kOhm
    * - Bias current into ibias
      -
      - 10 uA
@@ -286,7 +290,7 @@ Figures marked model come from the model bench of the same run.
      - %
      - extracted
    * - V-to-I loop phase margin
-     - vin = 0.1 and 0.8 V
+     - vin = 0.1 and 0.8 V from 1 kOhm
      - 63.0 (ff_hot, 0.1 V)
      - 69.9 (0.1 V)
      -
@@ -327,22 +331,22 @@ Figures marked model come from the model bench of the same run.
      - 0.058 (ff_hot)
      - %
      - model
-   * - Period jitter, rms, rising to rising
-     - vin = 0.1 V
+   * - Period jitter from the comparators' noise, rms, rising to rising
+     - vin = 0.1 V; mirror and R0 noise not included
      - 4.31 (ff_hot)
      - 4.53
      - 4.98 (ss_cold)
      - ns
      - model, estimate
-   * - Period jitter, rms, falling to falling
-     - vin = 0.1 V
+   * - Period jitter from the comparators' noise, rms, falling to falling
+     - vin = 0.1 V; mirror and R0 noise not included
      - 5.04 (ff_hot)
      - 5.40
      - 6.04 (ss_cold)
      - ns
      - model, estimate
-   * - Period jitter, rms, rising / falling
-     - vin = 0.8 V
+   * - Period jitter from the comparators' noise, rms, rising / falling
+     - vin = 0.8 V; mirror and R0 noise not included
      - 0.54 / 0.64 (ff_hot)
      - 0.57 / 0.68
      - 0.63 / 0.76 (ss_cold)
@@ -486,9 +490,10 @@ both of its ramps, and begins and ends on a bottom crossing:
 and the falling-to-falling period swaps :math:`\sigma_t` and :math:`\sigma_b`. A
 seeded Monte Carlo of the ideal ramp oscillator agrees with the formula within 1.5%
 (tests/test_model.py). Noise of the mirrors and of R0, integrated over each ramp, is not
-included. The same run checks that the kit's rppd resistor makes its thermal noise
-(kT/C on 1 pF within 10%). At 0.1 V, 5.4 ns rms on a period of 20.3 us is 2.7e-4, far
-below the resolution of any gate of the counter.
+included, so the rows above are the comparators' share of the period jitter and not
+the whole of it. The same run checks that the kit's rppd resistor makes its thermal
+noise (kT/C on 1 pF within 10%). At 0.1 V, the comparators' 5.4 ns rms on a period of
+20.3 us is 2.7e-4 of the period, far below the resolution of any gate of the counter.
 
 Trim
 ----
@@ -813,3 +818,7 @@ VH, VL, the 10 uA bias current and the power-up reset come from outside the IP. 
 frequency is inversely proportional to VH − VL, so the thresholds must be as stable as
 the reading that you need, and noise on vh and vl enters the crossings directly. Keep
 their source resistance at 1 kOhm or less.
+
+From an unbypassed source of 100 to 500 kOhm, such as a high-value divider, the loop's
+phase margin falls below the specification's 55 degrees at ff_hot and 0.1 V, so buffer
+such a source or bypass vin to vss.

@@ -195,7 +195,7 @@ The falling-to-falling period swaps :math:`\sigma_t` and :math:`\sigma_b`. At 0.
 tt the slope is about 0.098 mV/ns, so a top crossing moves by 1.4 ns rms and a bottom
 crossing by 2.5 ns. The model bench of ``signoff run signoff/napvfc.toml`` in the
 clean-clone CI run of commit b69f188 (vfc_vtoi, vfc_cdc and vfc_trim extracted, the
-comparators from their netlists) gives:
+comparators from their netlists) gives the comparators' share of the period jitter:
 
 .. list-table::
    :header-rows: 1

@@ -58,7 +58,7 @@ runs at the crossings of the corners in `doc/crossings.rst`, the longer sweeps i
 |---|---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V | analog supply and ground |
 | vdd_core | supply | 1.08 to 1.32 V | supply of fout_core and the counter |
-| vin | analog input | 0.1 to 0.8 V | sense voltage, gate input only |
+| vin | analog input | 0.1 to 0.8 V | sense voltage, gate input only; drive it from 1 kOhm or less |
 | vh, vl | analog input | 2.0 V, 1.0 V | window thresholds; vl precharges C0 during reset |
 | ibias | current input | 10 uA into the pin | bias reference |
 | rst_n | digital input, vdd_core | active low | reset; held low for at least 1 us, and taken as low while vdd_core is absent |
@@ -92,7 +92,7 @@ The offset and duty rows use 30 fixed-seed mismatch samples at tt.
 | Frequency at 0.8 V (kHz) | 300 to 500 | 387.7 | 325.6 | 465.0 | 322.5 at ss_cold |
 | V-to-I offset, 30 samples at 0.1 and 0.8 V (mV) | ±6 | −2.27 to 1.35, σ 0.77 | | | −2.27 to 1.35, σ 0.77 |
 | Duty cycle at 0.8 V, 30 samples (%) | 45 to 55 | 49.80 to 50.33 | | | 49.75 to 50.49 |
-| Phase margin at 0.1 / 0.8 V (deg) | at least 55 | 69.9 / 78.0 | 77.4 / 87.1 | 63.0 / 68.3 | 63.0 at ff_hot, 0.1 V |
+| Phase margin at 0.1 / 0.8 V, vin from 1 kOhm (deg) | at least 55 | 69.9 / 78.0 | 77.4 / 87.1 | 63.0 / 68.3 | 63.0 at ff_hot, 0.1 V |
 | First full period after release (us) | at most 60 | 30.4 | 36.3 | 25.2 | 36.7 at ss_cold |
 | Supply current at 0.8 V (uA) | at most 300 | 216.0 | | | 215.6 |
 | Supply sensitivity (%/V, stretch) | ±0.5 | 0.124 | 0.148 | 0.109 | 0.137 at ss_cold |
@@ -135,9 +135,10 @@ model without the whole converter; bench model prints the same figure (387.7, 32
 The model's code lies one code from the search's at tt, two at ff_hot, because
 the model takes Ceff as piecewise linear between codes 0, 64 and 127 while each bit that is
 off adds its own lane and switch to vc. The model's 1 mV-step sweep reads 0.179, 0.151 and
-0.233 % FS at tt, ss_cold and ff_hot, and its jitter estimate is 4.53 ns rms rising to
-rising and 5.40 ns falling to falling at 0.1 V, 0.57 and 0.68 ns at 0.8 V, at tt. The
-datasheet gives the fitted parameters and says how the jitter is estimated.
+0.233 % FS at tt, ss_cold and ff_hot, and its estimate of the period jitter from the
+comparators' noise is 4.53 ns rms rising to rising and 5.40 ns falling to falling at
+0.1 V, 0.57 and 0.68 ns at 0.8 V, at tt. The datasheet gives the fitted parameters and
+says how the jitter is estimated.
 
 The power-up rows are the project's, from bench sequencing in the same run: the converter
 at 0.8 V, with one supply ramped and the other held at 0 for 100 us, then ramped, the
@@ -438,4 +439,9 @@ The trim code is static. A change while the converter runs disturbs the period i
 it lands.
 
 The period jitter is an estimate from .noise of the comparators, because ngspice has no
-periodic noise analysis and its devices are silent in transient.
+periodic noise analysis and its devices are silent in transient. It is the comparators'
+share alone: the noise of the mirrors and of R0 is not included.
+
+From an unbypassed source of 100 to 500 kOhm, such as a high-value divider, the loop's
+phase margin falls below the specification's 55 degrees at ff_hot and 0.1 V, so buffer
+such a source or bypass vin to vss.
