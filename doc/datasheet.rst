@@ -819,6 +819,6 @@ frequency is inversely proportional to VH − VL, so the thresholds must be as s
 the reading that you need, and noise on vh and vl enters the crossings directly. Keep
 their source resistance at 1 kOhm or less.
 
-From an unbypassed source of 100 to 500 kOhm, such as a high-value divider, the loop's
-phase margin falls below the specification's 55 degrees at ff_hot and 0.1 V, so buffer
-such a source or bypass vin to vss.
+An unbypassed source of 100 to 500 kOhm, such as a high-value divider, takes the loop's
+phase margin at ff_hot and 0.1 V below the specification's 55 degrees or to within a
+fraction of a degree of it, so buffer such a source or bypass vin to vss.

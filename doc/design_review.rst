@@ -491,8 +491,8 @@ findings of the plan's reviews, 33 are open after this work (18, 20 to 24, 29, 3
      - the floorplan is written with the trim repair, and vfc_trim is drawn to it
      - the floorplan document; the outline test of vfc_trim's GDS
    * - —
-     - an unbypassed 100–500 kOhm vin source leaves under 55 degrees at ff_hot, 0.1 V;
-       the jitter rows omit mirror and R0 noise
+     - an unbypassed 100–500 kOhm vin source leaves about 55 degrees or less at
+       ff_hot, 0.1 V; the jitter rows omit mirror and R0 noise
      - medium
-     - vin's source bounded at 1 kOhm; jitter rows named the comparators' share
+     - vin's source bounded at 1 kOhm; jitter rows named comparators' share
      - datasheet and README

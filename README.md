@@ -442,6 +442,6 @@ The period jitter is an estimate from .noise of the comparators, because ngspice
 periodic noise analysis and its devices are silent in transient. It is the comparators'
 share alone: the noise of the mirrors and of R0 is not included.
 
-From an unbypassed source of 100 to 500 kOhm, such as a high-value divider, the loop's
-phase margin falls below the specification's 55 degrees at ff_hot and 0.1 V, so buffer
-such a source or bypass vin to vss.
+An unbypassed source of 100 to 500 kOhm, such as a high-value divider, takes the loop's
+phase margin at ff_hot and 0.1 V below the specification's 55 degrees or to within a
+fraction of a degree of it, so buffer such a source or bypass vin to vss.
